@@ -1,0 +1,82 @@
+DAC units with the real bias: unit current, full-scale balance and switch charge
+.include spice/bias.spice
+.include spice/dac.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vrefs vrefr 0 0.32
+rref vrefr vref 10k
+
+* CODE SEQUENCE, 1 kohm drivers with 100 ps edges
+* 0 to 2 us code 8, 2 to 4 us code 9, 4 to 6 us code 16, 6 to 8 us code 0, from 8 us code 8 with
+* unit 8 switched off at 9 us and on again at 10 us
+vd0 d0s 0 pwl(0 0 4u 0 4.0001u {vdd} 6u {vdd} 6.0001u 0)
+rd0 d0s d0 1k
+vd1 d1s 0 pwl(0 0 4u 0 4.0001u {vdd} 6u {vdd} 6.0001u 0)
+rd1 d1s d1 1k
+vd2 d2s 0 pwl(0 0 4u 0 4.0001u {vdd} 6u {vdd} 6.0001u 0)
+rd2 d2s d2 1k
+vd3 d3s 0 pwl(0 0 4u 0 4.0001u {vdd} 6u {vdd} 6.0001u 0)
+rd3 d3s d3 1k
+vd4 d4s 0 pwl(0 0 4u 0 4.0001u {vdd} 6u {vdd} 6.0001u 0)
+rd4 d4s d4 1k
+vd5 d5s 0 pwl(0 0 4u 0 4.0001u {vdd} 6u {vdd} 6.0001u 0)
+rd5 d5s d5 1k
+vd6 d6s 0 pwl(0 0 4u 0 4.0001u {vdd} 6u {vdd} 6.0001u 0)
+rd6 d6s d6 1k
+vd7 d7s 0 pwl(0 0 2u 0 2.0001u {vdd} 6u {vdd} 6.0001u 0)
+rd7 d7s d7 1k
+vd8 d8s 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0 8u 0 8.0001u {vdd} 9u {vdd} 9.0001u 0 10u 0 10.0001u {vdd})
+rd8 d8s d8 1k
+vd9 d9s 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0 8u 0 8.0001u {vdd})
+rd9 d9s d9 1k
+vd10 d10s 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0 8u 0 8.0001u {vdd})
+rd10 d10s d10 1k
+vd11 d11s 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0 8u 0 8.0001u {vdd})
+rd11 d11s d11 1k
+vd12 d12s 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0 8u 0 8.0001u {vdd})
+rd12 d12s d12 1k
+vd13 d13s 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0 8u 0 8.0001u {vdd})
+rd13 d13s d13 1k
+vd14 d14s 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0 8u 0 8.0001u {vdd})
+rd14 d14s d14 1k
+vd15 d15s 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0 8u 0 8.0001u {vdd})
+rd15 d15s d15 1k
+
+* DUT
+xbias vref vbp vbpc vbn vbnc ibias vdd 0 bias
+xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ pvgp pvgn vbp vbpc vbn vbnc vdd 0 dac
+
+* PVG NODES held at the common mode, the sources measure the DAC current
+vpp pvgp 0 0.6
+vpn pvgn 0 0.6
+
+* IBIAS LOAD, stand-in for the transconductor bias diode
+xload ibias ibias 0 0 sg13_lv_nmos w=2u l=4u
+
+.control
+tran 1n 11u 0 5n
+let ip = i(vpp)
+meas tran i8 avg ip from=1.5u to=2u
+meas tran i9 avg ip from=3.5u to=4u
+meas tran i16 avg ip from=5.5u to=6u
+meas tran i0 avg ip from=7.5u to=8u
+meas tran ia avg ip from=8.5u to=8.9u
+meas tran ib avg ip from=9.6u to=9.95u
+meas tran qoff integ ip from=8.99u to=9.6u
+meas tran qon integ ip from=9.99u to=10.6u
+let iu_na = (i8 - i9)/2/1n
+let iu_fs_na = (i0 - i16)/32/1n
+let fs_balance_pct = 100*(i0 + i16)/(i0 - i16)
+let code8_na = i8/1n
+let q_off_fc = (qoff - ia*0.01u - ib*0.6u)/1f
+let q_on_fc = (qon - ib*0.01u - ia*0.6u)/1f
+echo "iu_na = $&iu_na"
+echo "iu_fs_na = $&iu_fs_na"
+echo "fs_balance_pct = $&fs_balance_pct"
+echo "code8_na = $&code8_na"
+echo "q_switch_off_fc = $&q_off_fc"
+echo "q_switch_on_fc = $&q_on_fc"
+.endc
+.end

@@ -1,0 +1,74 @@
+input-referred noise of the input network, DAC units with bias and transconductor
+.include spice/pvg.spice
+.include spice/gm.spice
+.include spice/bias.spice
+.include spice/dac.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vrefs vrefr 0 0.32
+rref vrefr vref 10k
+
+* DIFFERENTIAL INPUT around 0.6 V, each side through its own 100 ohm
+vcm cm 0 0.6
+vdm dm 0 dc 0 ac 1
+ep inps cm dm 0 0.5
+en inns cm dm 0 -0.5
+
+* RING LOAD STAND-INS
+* The rings are replaced by noiseless 33 kohm conductances to 0.74 V, which put the transconductor drains
+* near 0.6 V. Ring phase noise is estimated separately, so no load device may add noise here.
+vring ring 0 0.743
+
+* STATIC CONTROLS, 1 kohm drivers
+rdl dlo 0 1k
+rdh vdd dhi 1k
+rrst rstlo 0 1k
+
+* BIAS
+xbias vref vbp vbpc vbn vbnc ibias vdd 0 bias
+
+* FULL CHANNEL FRONT END, code 8
+rspa inps inpa 100
+rsna inns inna 100
+xpvga inpa inna pvgpa pvgna rstlo vdd 0 pvg
+xgma pvgpa pvgna ipa ina ibias vdd 0 gm
+glpa ring ipa ring ipa 30u                       ; stand-in for ring P
+glna ring ina ring ina 30u                       ; stand-in for ring N
+xdaca dlo dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi
++ pvgpa pvgna vbp vbpc vbn vbnc vdd 0 dac
+
+* WITHOUT THE DAC, the transconductor bias comes from a noiseless bench current
+iba vdd ibiasb 1.067u
+rspb inps inpb 100
+rsnb inns innb 100
+xpvgb inpb innb pvgpb pvgnb rstlo vdd 0 pvg
+xgmb pvgpb pvgnb ipb inb ibiasb vdd 0 gm
+glpb ring ipb ring ipb 30u                       ; stand-in for ring P
+glnb ring inb ring inb 30u                       ; stand-in for ring N
+
+* INPUT NETWORK ALONE, read at the PVG nodes
+rspc inps inpc 100
+rsnc inns innc 100
+xpvgc inpc innc pvgpc pvgnc rstlo vdd 0 pvg
+
+.control
+noise v(ipa,ina) vdm dec 20 1 5k
+set va = "$&inoise_total"
+noise v(ipb,inb) vdm dec 20 1 5k
+set vb = "$&inoise_total"
+noise v(pvgpc,pvgnc) vdm dec 20 1 5k
+set vc = "$&inoise_total"
+let va = $va
+let vb = $vb
+let vc = $vc
+let vn_uvrms = va/1u
+let dac_uvrms = sqrt(va^2 - vb^2)/1u
+let gm_uvrms = sqrt(vb^2 - vc^2)/1u
+let r_in_uvrms = vc/1u
+echo "vn_uvrms = $&vn_uvrms"
+echo "dac_uvrms = $&dac_uvrms"
+echo "gm_uvrms = $&gm_uvrms"
+echo "r_in_uvrms = $&r_in_uvrms"
+.endc
+.end

@@ -1,0 +1,25 @@
+Golvec whole loop, -FS to +FS step
+.include spice/golvec.spice
+.include benches/channel.inc
+
+* INPUT
+* step in the sixteenth clock after the release, 10 ns edges
+vinp inp 0 pwl(0 0.5 1.2402e-05 0.5 1.2412e-05 0.7)
+vinn inn 0 pwl(0 0.7 1.2402e-05 0.7 1.2412e-05 0.5)
+
+.tran 1n {56*tclk} 0 5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+meas tran vdd_top find v(vdd) at=2u
+let code = (v(d0)+v(d1)+v(d2)+v(d3)+v(d4)+v(d5)+v(d6)+v(d7)+v(d8)+v(d9)+v(d10)+v(d11)+v(d12)+v(d13)+v(d14)+v(d15))/vdd_top
+wrdata trace.txt v(clk) v(xdut.rst) code v(vinp) v(vinn) v(xdut.pvgp) v(xdut.pvgn)
+meas tran pvg_high max v(xdut.pvgp,xdut.pvgn) from=1.2402e-05 to=2.1875e-05
+meas tran pvg_low min v(xdut.pvgp,xdut.pvgn) from=1.2402e-05 to=2.1875e-05
+let pvg_swing_mv = 1e3*max(abs(pvg_high), abs(pvg_low))
+echo "pvg_swing_mv = $&pvg_swing_mv"
+rusage elapsed
+.endc
+.end

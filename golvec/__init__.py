@@ -1,0 +1,1 @@
+"""Golvec design calculations and measurements."""
