@@ -1,4 +1,5 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -11,7 +12,7 @@ deps:
 
 # MAIN JOB
 run: deps
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 
 # TESTS
 pytest: deps
@@ -19,7 +20,7 @@ pytest: deps
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config; code=$$?; [ $$code -eq 0 ] || status=$$code; \
+	  signoff run -j $(JOBS) $$config; code=$$?; [ $$code -eq 0 ] || status=$$code; \
 	done; echo "pending rows:"; cat signoff/pending; exit $$status
 
 test: pytest signoff

@@ -14,7 +14,6 @@ rdh vdd dhi 1k
 * DUT
 xbias vref vbp vbpc vbn vbnc ibias vdd 0 bias
 xdac dhi dhi dhi dhi dhi dhi dhi dhi dlo dlo dlo dlo dlo dlo dlo dlo
-+ dlo dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi
 + pvgp pvgn vbp vbpc vbn vbnc vdd 0 dac
 vpp pvgp 0 0.6
 vpn pvgn 0 0.6

@@ -83,7 +83,43 @@ the first edges after the release pair correctly in both phase detectors:
 Blocks
 ------
 
-BLOCKS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cell
+     - MOS
+     - Figures at tt
+   * - input network
+     - pvg
+     - 4
+     - R_in 300 kΩ, R_zf 2 × 12 kΩ, C_f 2 × 60 pF, transmission-gate reset
+   * - transconductor
+     - gm
+     - 5
+     - 4.2 µA per side from ibias, 80 µm/4 µm inputs in weak inversion, 2 R_s = 17.5 kΩ
+   * - rings
+     - ring
+     - 136 each
+     - f0 3.05 MHz, K_s 24.8 MHz/V, 8.5 µA for both rings and gm (``ring`` bench)
+   * - quantizer
+     - saff, xorf, pfd, guard, rstsync
+     - 1062
+     - 32 StrongARM flip-flops, 16 forced XORs, slip guard, 14.8 µA (``quant`` bench)
+   * - DAC
+     - dacunit
+     - 10 each
+     - I_u 33.3 nA, full-scale balance −0.02 %, switch charge 0.011 fC (``dac`` bench)
+   * - bias
+     - bias
+     - 25
+     - phase margin 67.7°, settles in 2.7 µs, ibias 1.05 µA (``bias_loop``, ``startup``)
+
+The input-referred noise from .noise of the input network, the DAC units with their bias and
+the transconductor is 13.3 µVrms at tt and 13.7 µVrms at ss_cold, from 1 Hz to 5 kHz
+(``noise`` bench). R_in contributes 7.0 µVrms, the DAC units 9.7 µVrms and the transconductor
+5.7 µVrms. This is an estimate: ngspice has no periodic noise analysis, so the clocked parts
+are not in it, and ring frequency noise is not simulated.
 
 Interfaces differ from the plan in two places. The input network has a vdd pin for its
 transmission-gate reset switch. The quantizer has no db outputs and each DAC unit makes its

@@ -40,3 +40,76 @@ DAC
   each PVG node were driven by the same phase, so their charge added. All four switches are now
   PMOS, with the sink switches on the opposite phase, so the charge on each PVG node cancels
   (0.005 fC at tt in the ``dac`` bench).
+
+VCO integrator
+--------------
+
+* **f0 of 11.8 MHz with 1 µm/0.5 µm ring inverters.** The node capacitance was far too low for
+  4 µA. The main inverters were lengthened to 1.16 µm with a 2:1 width ratio, and their gate
+  area now sets f0 near 3 MHz without MIM capacitors.
+* **Tail current 4.81 µA instead of 4.27 µA.** The 1 µm diode and the single 4 µm tails differed
+  by narrow-width effect. The tails are now four fingers of the diode width, with L = 12 µm.
+* **f0 on the 3.20 MHz rotation stall.** The ring was resized, and the ``ring`` bench now prints
+  the distance from the nearest multiple of fs/8 (150 kHz at tt).
+* **K_s of 17 MHz/V instead of 25 MHz/V.** The ring frequency goes as I^0.64, not I, because the
+  swing grows with current, so K_s/f0 = 0.64/(V_Rs + I/g_m). The input pair became 40 µm/2 µm
+  and 2 R_s was cut from 29 kΩ to 17.5 kΩ.
+* **f0 of 2.59 MHz at ss_cold once ibias tracked the resistor corner.** That was 31 kHz from the
+  2.56 MHz stall. The typical f0 was re-centred at 3.06 MHz.
+* **Transconductor noise of 10 µVrms, 16.3 µVrms in all at ss_cold.** Flicker noise of the
+  80 µm² input pair dominated. The pair was enlarged to 80 µm/4 µm at the same W/L, which keeps
+  K_s and the operating point, and the total fell to 13.3 µVrms at tt and 13.7 µVrms at ss_cold
+  (``noise`` bench).
+* **First quarter turn after the release runs slow.** While held, the held stage fights its hold
+  switch within the tail current, so the low rail sits 45 mV higher than when running. Both
+  rings recover alike and the settled lead is 0.249 turn (``ring`` bench, tt), so this is left
+  as it is.
+
+Quantizer
+---------
+
+* **Quantizer supply cut off in the sign-off deck.** The quantizer had 101 ports, and ngspice 45
+  mishandles a subcircuit header of 100 or more ports on one line, which the flattened deck
+  produces. Its devices connected to a node named ``{vdd}``. The db outputs were dropped and
+  each DAC unit makes its own complement, which leaves 85 ports.
+* **Latches flipped with no input change in the quantizer bench.** Smooth behavioural phase
+  sources without breakpoints let 1 to 2 ns steps jump across edges. The stand-in phases are now
+  pulse sources, whose edges are breakpoints.
+* **Time step too small when a tap converter flips.** The converter nodes had almost no
+  capacitance. Each carries a 2 fF estimated wire load.
+
+Whole channel
+-------------
+
+* **No operating point for the whole channel.** With rst_n low the operating point failed after
+  gmin and source stepping, with the latches and held rings together. The whole-loop benches
+  now ramp the supply and the reference from 0 V in 1 µs with rst_n held low for 14 clocks,
+  which also exercises the power-up that the reset must survive.
+* **Slip guard forces the code right after the release.** In the whole loop at tt with
+  vin = +0.8 FS the codes after the release were 8, 0, 15, 16, 12 instead of climbing from 8
+  to about 12 (run with ngspice's default reltol of 1e-3). The guard trace shows PFD1 missing
+  ring N's first rising edge while in its UP state, so it later sits in its DN-only state,
+  sets catch_low and forces all bits to 0 while the loop is in lock. The quantizer bench shows
+  the same at tt (6 clock errors, ``quant`` bench). With the forces tied inactive in a debug
+  copy, the same loop gave 8, 11, 10, 11, 11, 12, 13, 13, 12, 12, 13, 11, which is what the
+  loop calculation predicts. The cause is a race in the 9-NAND detector: its own reset pulse
+  is about 0.4 ns long and clears both latches at once, and with both inputs low the detector
+  has two wrong stable states. At reltol 1e-3 ngspice took one 380 ps step across the tap
+  converter flip, the input edge and the whole reset, and landed in one of them. The tap
+  converter output inverters were lengthened to 1.5 µm, so each detector edge spans a few
+  hundred ps, and the ``quant`` bench now passes at tt and ss_cold. The whole loop still lands
+  in the other wrong state. Open: the detector's reset must be held until both latches have
+  cleared.
+* **Whole-loop runs stop with a time step too small.** After the release, ngspice stops with a
+  time step of 6e-21 s, naming a different node each time (vref, vinp, pvgp). The attempts,
+  all at tt with vin = +0.8 FS and the running clocks counted from the release:
+
+  - reltol 1e-3 and 1e-4 with method=gear: stopped after 2 to 4 running clocks.
+  - 1 pF, then 10 pF and 1 kΩ on the reference pin, and a 1 Ω reference source: stopped after
+    3 to 5 clocks, so the named node is not the cause.
+  - rshunt = 1e12, chgtol = 1e-13, gmin = 1e-10, trapezoidal integration, 1 fF on the DAC unit
+    and SAFF internal nodes, and a 1 ns step limit: stopped after 1 to 6 clocks.
+  - trtol = 1: ran 10.5 clocks without stopping, at 1.8 times the CPU time.
+  - Guard forces tied inactive: ran 12 clocks, then stopped.
+
+  Open: the whole-loop rows stay in the pending list until a run finishes.

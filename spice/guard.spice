@@ -6,14 +6,19 @@
 * The input devices are half the SAFF input so stage 8 carries only a small
 * extra load. The cross-coupled loads must still beat an input held at the
 * ring's low rail at ff_hot.
+* The output inverters of both converters have long channels so that every
+* PFD input edge spans a few hundred picoseconds. With minimum channels the
+* converter flip and the PFD's own reset fell into one time step at the
+* default reltol, and PFD1 could land with one side reset and the other
+* still set, which later set a false catch.
 xpia ptap_a php8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half a SAFF input, light tap load
 xpib ptap_b phpb8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matched to xpia
 xpla ptap_a ptap_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ outdrives an input at 0.55 V, loses to one at the crossing
 xplb ptap_b ptap_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ matched to xpla
-xpon prise_n ptap_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, one PFD input
-xpop prise_n ptap_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS for equal edges
-xpfn pfall_n ptap_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ same as xpon so both tap nodes load alike
-xpfp pfall_n ptap_a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ same as xpop
+xpon prise_n ptap_b vss vss sg13_lv_nmos w=0.3u l=1.5u ng=1 $ long channel, slow edge into one PFD
+xpop prise_n ptap_b vdd vdd sg13_lv_pmos w=0.6u l=1.5u ng=1 $ twice the NMOS for equal edges
+xpfn pfall_n ptap_a vss vss sg13_lv_nmos w=0.3u l=1.5u ng=1 $ same as xpon so both tap nodes load alike
+xpfp pfall_n ptap_a vdd vdd sg13_lv_pmos w=0.6u l=1.5u ng=1 $ same as xpop
 cpa ptap_a vss 2f $ estimated wire load
 cpb ptap_b vss 2f $ estimated wire load
 
@@ -24,10 +29,10 @@ xnia ntap_a phn8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matched to the P tap
 xnib ntap_b phnb8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matched
 xnla ntap_a ntap_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ matched
 xnlb ntap_b ntap_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ matched
-xnon nrise_n ntap_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ matched, drives two PFD inputs
-xnop nrise_n ntap_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ matched
-xndn nfall_n ntap_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ load matching only
-xndp nfall_n ntap_a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ load matching only
+xnon nrise_n ntap_b vss vss sg13_lv_nmos w=0.3u l=1.5u ng=1 $ matched, drives two PFD inputs
+xnop nrise_n ntap_b vdd vdd sg13_lv_pmos w=0.6u l=1.5u ng=1 $ matched
+xndn nfall_n ntap_a vss vss sg13_lv_nmos w=0.3u l=1.5u ng=1 $ load matching only
+xndp nfall_n ntap_a vdd vdd sg13_lv_pmos w=0.6u l=1.5u ng=1 $ load matching only
 cna ntap_a vss 2f $ estimated wire load
 cnb ntap_b vss 2f $ estimated wire load
 
