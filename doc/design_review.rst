@@ -4,8 +4,9 @@ Design review findings
 The plan was reviewed before any circuit was drawn. The reviewers worked concrete cases by
 hand and with a sampled-loop calculation of the plan's own equations, and the plan was changed
 for every finding. No limit was eased. The table keeps each failing case, its severity, the fix
-and the run that covers it in this project. A run named as later work is not built yet and is
-listed in ``signoff/pending``.
+and the run that covers it in this project. A run named as later work is not built yet. The
+whole-loop benches (``dc``, ``step``, ``ramp``) exist, but their runs still stop early, so the
+rows they carry stand in ``signoff/pending`` with the reason.
 
 .. list-table::
    :header-rows: 1

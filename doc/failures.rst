@@ -97,7 +97,8 @@ Whole channel
   has two wrong stable states. At reltol 1e-3 ngspice took one 380 ps step across the tap
   converter flip, the input edge and the whole reset, and landed in one of them. The tap
   converter output inverters were lengthened to 1.5 µm, so each detector edge spans a few
-  hundred ps, and the ``quant`` bench now passes at tt and ss_cold. The whole loop still lands
+  hundred ps, and the ``quant`` bench now passes at tt and ss_cold. It still fails 3 clocks at
+  ff_hot, where the guard forces 0 twice right after the release and once after a forced 16. The whole loop still lands
   in the other wrong state. Open: the detector's reset must be held until both latches have
   cleared.
 * **Whole-loop runs stop with a time step too small.** After the release, ngspice stops with a
@@ -110,6 +111,12 @@ Whole channel
   - rshunt = 1e12, chgtol = 1e-13, gmin = 1e-10, trapezoidal integration, 1 fF on the DAC unit
     and SAFF internal nodes, and a 1 ns step limit: stopped after 1 to 6 clocks.
   - trtol = 1: ran 10.5 clocks without stopping, at 1.8 times the CPU time.
-  - Guard forces tied inactive: ran 12 clocks, then stopped.
+  - Guard forces tied inactive: ran 12 clocks, then stopped. With abstol = 1e-10 added it
+    stopped after 5 clocks, and with itl4 = 50 added it stopped at exactly the same time.
+  - cshunt of 0.1 fF and 1 fF on every node: stopped after 12 and 14 clocks.
+  - KLU in place of the default sparse solver: stopped after 2 clocks.
+  - Both phase detectors removed, in a debug copy: stopped after 6 clocks, at a rising clock
+    edge, so the detectors are not the only cause. Most stops fall on a clock edge, where 32
+    SAFFs regenerate and some sample a stage near its crossing.
 
   Open: the whole-loop rows stay in the pending list until a run finishes.

@@ -26,7 +26,29 @@ design failures in doc/failures.rst.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic figure from a `signoff sim` run of the named bench (kind
+schematic; no layout exists yet). The whole-loop figures are not available yet: those runs stop
+early, and the rows stand in signoff/pending with the reason.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Input-referred noise, 1 Hz to 5 kHz (estimate from .noise) | ≤ 16 µVrms | 13.3 | 13.7 | not required | noise |
+| Bias start-up, settling after the supply ramp | ≤ 10 µs | 2.7 | 3.7 | 3.4 | startup |
+| Bias loop phase margin | ≥ 60° | 67.7 | 65.9 | 70.2 | bias_loop |
+| Ring f0 | distance from k·fs/8 ≥ 50 kHz | 3.05 MHz | 2.70 MHz | 3.37 MHz | ring |
+| K_s | 15 to 35 MHz/V | 24.8 | 26.1 | 23.3 | ring |
+| DAC full-scale balance | ±0.5 % | −0.02 % | −0.16 % | 0.35 % | dac |
+| Quantizer clocks with a wrong code or force | 0 | 0 | 0 | 3 (pending) | quant |
+| Mean DC code error at −0.8, 0, +0.8 FS | ≤ 0.01 FS | pending | pending | pending | dc |
+| PVG swing for a full-scale step | ≤ 30 mV | pending | pending | pending | step |
+| Ramp INL of 32-clock means | ≤ 0.02 FS | pending | | | ramp |
+| Supply power | ≤ 200 µW | pending | | | dc |
+| SNDR, SFDR, DR, model agreement | | model not built | | | |
+
+The sampled-loop calculation (`make loop`, model) gives 60.8° of phase margin at the nominal
+point and 54.1° over K_s ±40 % and R, C ±10 %, a full-scale step peak of 16 to 18 mV at the
+PVG, recovery from a 1.5 FS overload within 21 clocks and beat locks from 70 and 160 mV on C_f
+ending in a code range of 7 to 9.
 
 ## Use
 
@@ -48,6 +70,9 @@ signoff/pending, with its reason.
 While designing, one bench at one corner:
 
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
+
+`make test` took 34 minutes on 8 cores in a clean clone. Most of it is the quantizer bench at
+three corners (about 17 minutes each) and the whole-loop runs, which at present stop early.
 
 `make loop` prints the sampled-loop calculation (phase margin, step swing, overload and
 beat-lock recovery over K_s ±40 % and R, C ±10 %).
