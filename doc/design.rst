@@ -12,7 +12,8 @@ d[15:0]. Each XOR drives one DAC unit, and the run of ones rotates by frac(f0/fs
 every clock, so unit mismatch is scrambled.
 
 This note records the values as built and the reasons where they differ from the starting
-values of the plan. Figures name the bench and corner that made them.
+values of the plan. Figures name the bench and corner that made them. All are schematic figures
+from ``make test`` in a clean clone of the same circuits, unless a note names another run.
 
 Loop
 ----
@@ -40,13 +41,13 @@ R_bias = 2 R_in, I_u = vref/(32 R_in) and FS = 0.625 vref, and the clock period 
      - 33 pF
      - phase margin (see below)
    * - K_s
-     - 25.4 MHz/V (``ring`` bench, tt)
+     - 24.8 MHz/V (``ring`` bench, tt)
      - 33 MHz/V
      - phase margin (see below)
    * - f0
-     - 3.06 MHz (``ring`` bench, tt)
+     - 3.05 MHz (``ring`` bench, tt)
      - 3 MHz
-     - frac(f0/fs) = 0.20, clear of multiples of 1/8 at every corner
+     - frac(f0/fs) = 0.19, at least 136 kHz from a multiple of fs/8 at every corner
    * - I_u
      - 33.3 nA (``dac`` bench, tt)
      - 33 nA
@@ -105,11 +106,11 @@ Blocks
    * - quantizer
      - saff, xorf, pfd, guard, rstsync
      - 1062
-     - 32 StrongARM flip-flops, 16 forced XORs, slip guard, 14.8 µA (``quant`` bench)
+     - 32 StrongARM flip-flops, 16 forced XORs, slip guard, 14.9 µA (``quant`` bench)
    * - DAC
      - dacunit
      - 10 each
-     - I_u 33.3 nA, full-scale balance −0.02 %, switch charge 0.011 fC (``dac`` bench)
+     - I_u 33.3 nA, full-scale balance −0.02 %, switch charge 0.014 fC (``dac`` bench)
    * - bias
      - bias
      - 25

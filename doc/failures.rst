@@ -39,7 +39,7 @@ DAC
 * **Switch charge of 0.19 fC per transition, 1.5 % of I_u·Ts.** The PMOS and NMOS switches on
   each PVG node were driven by the same phase, so their charge added. All four switches are now
   PMOS, with the sink switches on the opposite phase, so the charge on each PVG node cancels
-  (0.005 fC at tt in the ``dac`` bench).
+  (0.014 fC at tt in the ``dac`` bench, with each unit making its own complement).
 
 VCO integrator
 --------------
@@ -99,8 +99,16 @@ Whole channel
   converter output inverters were lengthened to 1.5 µm, so each detector edge spans a few
   hundred ps, and the ``quant`` bench now passes at tt and ss_cold. It still fails 3 clocks at
   ff_hot, where the guard forces 0 twice right after the release and once after a forced 16. The whole loop still lands
-  in the other wrong state. Open: the detector's reset must be held until both latches have
-  cleared.
+  in the other wrong state. Two further findings are open:
+
+  - A detector whose reset_n is pulled up only once both latches have cleared, with a weak
+    keeper (one MOS more per detector), passed the ``quant`` bench at tt in a trial copy, but
+    the whole loop still forced false codes (8, 11, 13, 16, 15, 13, 12, 0, 16 at +0.8 FS). It
+    is not in the design yet.
+  - In the whole loop the force and restart flip-flops of the guard change state in the middle
+    of a clock period, in step with the tap edges, although they should only change just after
+    a rising clock edge. The cause is not found. The next run must save the flip-flop internal
+    nodes.
 * **Whole-loop runs stop with a time step too small.** After the release, ngspice stops with a
   time step of 6e-21 s, naming a different node each time (vref, vinp, pvgp). The attempts,
   all at tt with vin = +0.8 FS and the running clocks counted from the release:
@@ -118,5 +126,11 @@ Whole channel
   - Both phase detectors removed, in a debug copy: stopped after 6 clocks, at a rising clock
     edge, so the detectors are not the only cause. Most stops fall on a clock edge, where 32
     SAFFs regenerate and some sample a stage near its crossing.
+
+  The longest run so far was the ``dc`` bench at ff_hot with vin = −0.8 FS in a clean-clone
+  ``make test``: it stopped at 87.5 of 96 clocks. Between guard upsets in the first 9 clocks
+  and after clock 62 it held D at 3 to 5, centred on 4, which is −0.8 FS. The supply power over
+  its partial window read 354 µW at 1.32 V. That needs a look even though the power row is held
+  at tt only, because the quantizer bench alone draws 35 µA at ff_hot.
 
   Open: the whole-loop rows stay in the pending list until a run finishes.

@@ -26,8 +26,8 @@ design failures in doc/failures.rst.
 
 ## Results
 
-Every figure below is a schematic figure from a `signoff sim` run of the named bench (kind
-schematic; no layout exists yet). The whole-loop figures are not available yet: those runs stop
+Every figure below is a schematic figure from the `signoff run` of `make test` in a clean
+clone, from the named bench (no layout exists yet). The whole-loop figures are not available yet: those runs stop
 early, and the rows stand in signoff/pending with the reason.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
@@ -45,10 +45,10 @@ early, and the rows stand in signoff/pending with the reason.
 | Supply power | ≤ 200 µW | pending | | | dc |
 | SNDR, SFDR, DR, model agreement | | model not built | | | |
 
-The sampled-loop calculation (`make loop`, model) gives 60.8° of phase margin at the nominal
-point and 54.1° over K_s ±40 % and R, C ±10 %, a full-scale step peak of 16 to 18 mV at the
-PVG, recovery from a 1.5 FS overload within 21 clocks and beat locks from 70 and 160 mV on C_f
-ending in a code range of 7 to 9.
+The Python sampled-loop calculation (model figures, from `make loop`) gives 60.8° of phase
+margin at the nominal point and 54.1° over K_s ±40 % and R, C ±10 %, a full-scale step peak of
+16 to 18 mV at the PVG, recovery from a 1.5 FS overload within 21 clocks and beat locks from
+70 and 160 mV on C_f ending in a code range of 7 to 9.
 
 ## Use
 
@@ -71,7 +71,7 @@ While designing, one bench at one corner:
 
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
-`make test` took 34 minutes on 8 cores in a clean clone. Most of it is the quantizer bench at
+`make test` took about 31 minutes on 8 cores in a clean clone (SIGNOFF OPEN). Most of it is the quantizer bench at
 three corners (about 17 minutes each) and the whole-loop runs, which at present stop early.
 
 `make loop` prints the sampled-loop calculation (phase margin, step swing, overload and
