@@ -71,8 +71,9 @@ While designing, one bench at one corner:
 
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
-`make test` took about 31 minutes on 8 cores in a clean clone (SIGNOFF OPEN). Most of it is the quantizer bench at
-three corners (about 17 minutes each) and the whole-loop runs, which at present stop early.
+`make test` took about 31 minutes on 8 cores in a clean clone (SIGNOFF OPEN). Most of it is
+the quantizer bench at three corners (about 17 minutes each) and the whole-loop runs, which at
+present stop early.
 
 `make loop` prints the sampled-loop calculation (phase margin, step swing, overload and
 beat-lock recovery over K_s ±40 % and R, C ±10 %).
