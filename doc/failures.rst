@@ -121,11 +121,14 @@ Whole channel
   - trtol = 1: ran 10.5 clocks without stopping, at 1.8 times the CPU time.
   - Guard forces tied inactive: ran 12 clocks, then stopped. With abstol = 1e-10 added it
     stopped after 5 clocks, and with itl4 = 50 added it stopped at exactly the same time.
-  - cshunt of 0.1 fF and 1 fF on every node: stopped after 12 and 14 clocks.
-  - KLU in place of the default sparse solver: stopped after 2 clocks.
+  - With the forces tied inactive, cshunt of 0.1 fF and 1 fF on every node: stopped after 12
+    and 14 clocks. KLU in place of the default sparse solver: stopped after 2 clocks.
   - Both phase detectors removed, in a debug copy: stopped after 6 clocks, at a rising clock
     edge, so the detectors are not the only cause. Most stops fall on a clock edge, where 32
     SAFFs regenerate and some sample a stage near its crossing.
+
+  In the clean-clone ``make test`` every ``dc``, ``step`` and ``ramp`` run stopped the same
+  way. At ss_cold they stopped during the supply ramp, before the release (0.47 to 0.61 µs).
 
   The longest run so far was the ``dc`` bench at ff_hot with vin = −0.8 FS in a clean-clone
   ``make test``: it stopped at 87.5 of 96 clocks. Between guard upsets in the first 9 clocks
