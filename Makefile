@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps run test pytest signoff loop clean
+.PHONY: all deps run test pytest signoff loop repro diag clean
 
 all: run
 
@@ -28,6 +28,18 @@ test: pytest signoff
 # DESIGN CALCULATIONS
 loop: deps
 	$(PYTHON) -m golvec.design
+
+# SIMULATOR DIAGNOSTICS
+# repro runs the SAFF divergence reproducer twelve times with the kit as installed and
+# with gate tunnelling off. diag runs the whole-loop decks with gate tunnelling off,
+# which gives diagnostics of the circuit's function that never stand for a row.
+CORNER ?= tt
+repro: deps
+	$(PYTHON) -m golvec.repro
+	$(PYTHON) -m golvec.repro --diagnostic
+
+diag: deps
+	$(PYTHON) -m golvec.diag --corner $(CORNER)
 
 clean:
 	rm -rf build spec

@@ -45,5 +45,6 @@ let ugf_khz = ugf/1k
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "ugf_khz = $&ugf_khz"
 echo "loop_gain_db = $&dc_gain_db"
+rusage time totiter
 .endc
 .end

@@ -6,6 +6,10 @@ vref vref_source 0 pwl(0 0 1u 0.32)
 rref vref_source vref 10k
 crefpin vref 0 1p          $ estimate: reference pin and its wire
 
+* INPUT COMMON MODE, for the transconductor replica
+vvcm vcm_source 0 0.6
+rvcm vcm_source vcm 10k
+
 * CLOCK, 2.56 MHz from a 1 kohm driver
 .param tclk = 390.625n
 vclk clk_source 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk})
@@ -19,7 +23,7 @@ rrst rst_source rst_n 1k
 rsp inp vinp 100
 rsn inn vinn 100
 
-xdut vinp vinn vref clk rst_n
+xdut vinp vinn vcm vref clk rst_n
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + vdd 0 golvec
 

@@ -1,9 +1,12 @@
-DAC units with the real bias: unit current, full-scale balance and switch charge
+DAC units with the real bias: unit current, full-scale balance, switch charge, supply current and noise
 .include spice/bias.spice
 .include spice/dac.spice
 
 * SUPPLY AND REFERENCE
+* The bias and the DAC units have their own ammeters, so each one's supply current can be read.
 vdd vdd 0 {vdd}
+vddb vdd vddb 0
+vddd vdd vddd 0
 vrefs vrefr 0 0.32
 rref vrefr vref 10k
 
@@ -44,16 +47,32 @@ vd15 d15s 0 pwl(0 {vdd} 6u {vdd} 6.0001u 0 8u 0 8.0001u {vdd})
 rd15 d15s d15 1k
 
 * DUT
-xbias vref vbp vbpc vbn vbnc ibias vdd 0 bias
+xbias vref vbp vbpc vbn vbnc ibias vddb 0 bias
 xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ pvgp pvgn vbp vbpc vbn vbnc vdd 0 dac
++ pvgp pvgn vbp vbpc vbn vbnc vddd 0 dac
 
 * PVG NODES held at the common mode, the sources measure the DAC current
-vpp pvgp 0 0.6
-vpn pvgn 0 0.6
+* For the noise run the series resistors are raised to R_in. They are noiseless, so the differential
+* PVG noise is then the DAC noise current times R_in, which is its input-referred value.
+vpp pvgps 0 dc 0.6 ac 1
+rpp pvgps pvgp 1m noisy=0
+vpn pvgns 0 0.6
+rpn pvgns pvgn 1m noisy=0
+
+* LEAKAGE UNIT
+* A spare unit with d high sends its source to pvgn, so whatever reaches its pvgp node is the
+* leakage of the off switch and the junctions. Its sink is held off with vbn and vbnc at -0.3 V,
+* because at ff_hot the sink stack still passes about 70 pA at zero gate voltage.
+xleak dhi lkp lkn vbp vbpc vboff vboff vdd 0 dacunit
+rdh vdd dhi 1k
+vboffs vboffs 0 -0.3
+rboff vboffs vboff 1k
+vlkp lkp 0 0.6
+vlkn lkn 0 0.6
 
 * IBIAS LOAD, stand-in for the transconductor bias diode
-xload ibias ibias 0 0 sg13_lv_nmos w=2u l=4u
+vib ibias ibd 0
+xload ibd ibd 0 0 sg13_lv_nmos w=2u l=4u
 
 .control
 tran 1n 11u 0 5n
@@ -66,6 +85,18 @@ meas tran ia avg ip from=8.5u to=8.9u
 meas tran ib avg ip from=9.6u to=9.95u
 meas tran qoff integ ip from=8.99u to=9.6u
 meas tran qon integ ip from=9.99u to=10.6u
+let ibsup = i(vddb)
+let idsup = i(vddd)
+meas tran ib8 avg ibsup from=1.5u to=2u
+meas tran ib16 avg ibsup from=5.5u to=6u
+meas tran ib0 avg ibsup from=7.5u to=8u
+meas tran id8 avg idsup from=1.5u to=2u
+meas tran id16 avg idsup from=5.5u to=6u
+meas tran id0 avg idsup from=7.5u to=8u
+let ibo = i(vib)
+meas tran ibias_out avg ibo from=1.5u to=2u
+let ilk = i(vlkp)
+meas tran leak avg ilk from=1.5u to=2u
 let iu_na = (i8 - i9)/2/1n
 let iu_fs_na = (i0 - i16)/32/1n
 let fs_balance_pct = 100*(i0 + i16)/(i0 - i16)
@@ -78,5 +109,36 @@ echo "fs_balance_pct = $&fs_balance_pct"
 echo "code8_na = $&code8_na"
 echo "q_switch_off_fc = $&q_off_fc"
 echo "q_switch_on_fc = $&q_on_fc"
+let leak_pct = 100*leak/(iu_na*1n)
+echo "leak_pct = $&leak_pct"
+
+* SUPPLY CURRENT
+* The bias figure includes ibias, which belongs to the transconductor.
+let bias_idd_code8_ua = ib8/1u
+let bias_idd_code0_ua = ib0/1u
+let bias_idd_code16_ua = ib16/1u
+let dac_idd_code8_na = id8/1n
+let dac_idd_code0_na = id0/1n
+let dac_idd_code16_na = id16/1n
+let ibias_ua = ibias_out/1u
+let idd_code0_ua = (ib0 + id0)/1u
+let idd_code16_ua = (ib16 + id16)/1u
+echo "bias_idd_code8_ua = $&bias_idd_code8_ua"
+echo "bias_idd_code0_ua = $&bias_idd_code0_ua"
+echo "bias_idd_code16_ua = $&bias_idd_code16_ua"
+echo "dac_idd_code8_na = $&dac_idd_code8_na"
+echo "dac_idd_code0_na = $&dac_idd_code0_na"
+echo "dac_idd_code16_na = $&dac_idd_code16_na"
+echo "ibias_ua = $&ibias_ua"
+echo "idd_code0_ua = $&idd_code0_ua"
+echo "idd_code16_ua = $&idd_code16_ua"
+
+* NOISE AT CODE 8
+alter rpp 300k
+alter rpn 300k
+noise v(pvgp,pvgn) vpp dec 20 1 5k
+let dac_noise_uvrms = onoise_total/1u
+echo "dac_noise_uvrms = $&dac_noise_uvrms"
+rusage time totiter
 .endc
 .end

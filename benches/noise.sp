@@ -15,6 +15,9 @@ vdm dm 0 dc 0 ac 1
 ep inps cm dm 0 0.5
 en inns cm dm 0 -0.5
 
+* TRANSCONDUCTOR COMMON-MODE REFERENCE, 10 kohm from the input common mode
+rvcm cm vcmgm 10k
+
 * RING LOAD STAND-INS
 * The rings are replaced by noiseless 33 kohm conductances to 0.74 V, which put the transconductor drains
 * near 0.6 V. Ring phase noise is estimated separately, so no load device may add noise here.
@@ -32,7 +35,7 @@ xbias vref vbp vbpc vbn vbnc ibias vdd 0 bias
 rspa inps inpa 100
 rsna inns inna 100
 xpvga inpa inna pvgpa pvgna rstlo vdd 0 pvg
-xgma pvgpa pvgna ipa ina ibias vdd 0 gm
+xgma pvgpa pvgna vcmgm ipa ina ibias vdd 0 gm
 glpa ring ipa ring ipa 30u                       ; stand-in for ring P
 glna ring ina ring ina 30u                       ; stand-in for ring N
 xdaca dlo dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi
@@ -43,7 +46,7 @@ iba vdd ibiasb 1.067u
 rspb inps inpb 100
 rsnb inns innb 100
 xpvgb inpb innb pvgpb pvgnb rstlo vdd 0 pvg
-xgmb pvgpb pvgnb ipb inb ibiasb vdd 0 gm
+xgmb pvgpb pvgnb vcmgm ipb inb ibiasb vdd 0 gm
 glpb ring ipb ring ipb 30u                       ; stand-in for ring P
 glnb ring inb ring inb 30u                       ; stand-in for ring N
 

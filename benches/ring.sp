@@ -1,16 +1,21 @@
 Golvec VCO integrator core: ring frequency, gain, hold pattern and start-up
 .include spice/vcoint.spice
 
-.param trel=0.5u vhold={vdd}
+.param trel=0.5u vhold={vdd} cm=0.6
 vdd vdd 0 {vdd}
 
 * PVG DRIVE
 * 12 kohm is close to the source impedance of the PVG itself (R_zh). The differential
-* input steps to +10 mV at 2.6 us and to -10 mV at 4.2 us.
-vsp sp 0 pwl(0 0.6 2.6u 0.6 2.61u 0.605 4.2u 0.605 4.21u 0.595)
-vsn sn 0 pwl(0 0.6 2.6u 0.6 2.61u 0.595 4.2u 0.595 4.21u 0.605)
+* input steps to +10 mV at 2.6 us and to -10 mV at 4.6 us.
+vsp sp 0 pwl(0 {cm} 2.6u {cm} 2.61u {cm+0.005} 4.6u {cm+0.005} 4.61u {cm-0.005})
+vsn sn 0 pwl(0 {cm} 2.6u {cm} 2.61u {cm-0.005} 4.6u {cm-0.005} 4.61u {cm+0.005})
 rsp sp pvgp 12k
 rsn sn pvgn 12k
+
+* COMMON-MODE REFERENCE
+* vcm stays at 0.6 V while the input common mode cm is moved.
+vcms vcms 0 0.6
+rcm vcms vcm 10k
 
 * BIAS
 * Stand-in for the bias block, which sources twice vref/R_bias into ibias. R_bias is an rppd
@@ -25,7 +30,7 @@ vrst rstd 0 pwl(0 {vhold} {trel} {vhold} {trel+100p} 0)
 rrst rstd rst 1k
 
 * CORE
-xdut pvgp pvgn ibias rst php0 php1 php2 php3 php4 php5 php6 php7 php8 php9 php10 php11 php12 php13 php14 php15 phpb0 phpb1 phpb2 phpb3 phpb4 phpb5 phpb6 phpb7 phpb8 phpb9 phpb10 phpb11 phpb12 phpb13 phpb14 phpb15 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 phn8 phn9 phn10 phn11 phn12 phn13 phn14 phn15 phnb0 phnb1 phnb2 phnb3 phnb4 phnb5 phnb6 phnb7 phnb8 phnb9 phnb10 phnb11 phnb12 phnb13 phnb14 phnb15 vdd 0 vcoint
+xdut pvgp pvgn vcm ibias rst php0 php1 php2 php3 php4 php5 php6 php7 php8 php9 php10 php11 php12 php13 php14 php15 phpb0 phpb1 phpb2 phpb3 phpb4 phpb5 phpb6 phpb7 phpb8 phpb9 phpb10 phpb11 phpb12 phpb13 phpb14 phpb15 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 phn8 phn9 phn10 phn11 phn12 phn13 phn14 phn15 phnb0 phnb1 phnb2 phnb3 phnb4 phnb5 phnb6 phnb7 phnb8 phnb9 phnb10 phnb11 phnb12 phnb13 phnb14 phnb15 vdd 0 vcoint
 
 * QUANTIZER INPUT LOAD
 * One sense-amplifier input gate on every phase, and the slip-guard tap converter on stage 8.
@@ -114,66 +119,101 @@ xgphnb8 0 phnb8 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 .control
 save php0 php1 php2 php3 php4 php5 php6 php7 php8 php9 php10 php11 php12 php13 php14 php15 phpb0 phpb1 phpb2 phpb3 phpb4 phpb5 phpb6 phpb7 phpb8 phpb9 phpb10 phpb11 phpb12 phpb13 phpb14 phpb15
 save phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 phn8 phn9 phn10 phn11 phn12 phn13 phn14 phn15 phnb0 phnb1 phnb2 phnb3 phnb4 phnb5 phnb6 phnb7 phnb8 phnb9 phnb10 phnb11 phnb12 phnb13 phnb14 phnb15
-save pvgp pvgn vdd#branch vrbias#branch
-tran 2n 5.8u
+save pvgp pvgn vdd#branch vrbias#branch xdut.ip xdut.in xdut.xgm.sp xdut.xgm.sn xdut.xgm.sr xdut.xgm.com
 
-* HELD CODE
-let held_at = mean(time lt 0.45u)*length(time) - 1
-let held_code = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let product = (v(php$k)-v(phpb$k))*(v(phn$k)-v(phnb$k))
-  let held_code = held_code + (product[held_at] lt 0)
-end
-echo "held_code = $&held_code"
+* The first run is at the nominal input common mode, the next two move it by -20 and +20 mV.
+foreach cmval 0.6 0.58 0.62
+  alterparam cm=$cmval
+  reset
+  tran 2n 6.8u
 
 * FREE-RUNNING FREQUENCY
-let dp = v(php8)-v(phpb8)
-let dn = v(phn8)-v(phnb8)
-meas tran tp_free1 when dp=0 rise=1 from=0.9u
-meas tran tp_free4 when dp=0 rise=4 from=0.9u
-let f0_mhz = 3/(tp_free4-tp_free1)/1e6
-echo "f0_mhz = $&f0_mhz"
+  let dp = v(php8)-v(phpb8)
+  let dn = v(phn8)-v(phnb8)
+  meas tran tp_free1 when dp=0 rise=1 from=0.9u
+  meas tran tp_free4 when dp=0 rise=4 from=0.9u
+  let f0_mhz = 3/(tp_free4-tp_free1)/1e6
+
+* GAIN
+  let vd = v(pvgp)-v(pvgn)
+  meas tran tp_pos1 when dp=0 rise=1 from=2.8u
+  meas tran tp_pos3 when dp=0 rise=3 from=2.8u
+  meas tran tn_pos1 when dn=0 rise=1 from=2.8u
+  meas tran tn_pos3 when dn=0 rise=3 from=2.8u
+  meas tran vd_pos avg vd from=2.8u to=4.6u
+  meas tran tp_neg1 when dp=0 rise=1 from=4.8u
+  meas tran tp_neg3 when dp=0 rise=3 from=4.8u
+  meas tran tn_neg1 when dn=0 rise=1 from=4.8u
+  meas tran tn_neg3 when dn=0 rise=3 from=4.8u
+  meas tran vd_neg avg vd from=4.8u to=6.8u
+  let beat_pos = 2/(tp_pos3-tp_pos1) - 2/(tn_pos3-tn_pos1)
+  let beat_neg = 2/(tp_neg3-tp_neg1) - 2/(tn_neg3-tn_neg1)
+  let ks_mhz_v = (beat_pos-beat_neg)/(vd_pos-vd_neg)/1e6
+
+  let cmv = $cmval
+  if cmv lt 0.59
+    echo "f0_cm_low_mhz = $&f0_mhz"
+    echo "ks_cm_low_mhz_v = $&ks_mhz_v"
+  end
+  if cmv gt 0.61
+    echo "f0_cm_high_mhz = $&f0_mhz"
+    echo "ks_cm_high_mhz_v = $&ks_mhz_v"
+  end
+  if abs(cmv - 0.6) lt 0.01
+    echo "f0_mhz = $&f0_mhz"
+    echo "ks_mhz_v = $&ks_mhz_v"
+
+* HELD CODE
+    let held_at = mean(time lt 0.45u)*length(time) - 1
+    let held_code = 0
+    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let product = (v(php$k)-v(phpb$k))*(v(phn$k)-v(phnb$k))
+      let held_code = held_code + (product[held_at] lt 0)
+    end
+    echo "held_code = $&held_code"
 
 * DISTANCE FROM ROTATION STALLS
 * The active DAC units stop rotating where f0/fs is near a multiple of 1/8.
-let eighths = f0_mhz/0.32
-let stall_khz = 320*(0.5 - abs(eighths - floor(eighths) - 0.5))
-echo "stall_khz = $&stall_khz"
+    let eighths = f0_mhz/0.32
+    let stall_khz = 320*(0.5 - abs(eighths - floor(eighths) - 0.5))
+    echo "stall_khz = $&stall_khz"
 
 * LEAD AFTER RELEASE
-meas tran tp_first when dp=0 rise=1 from=0.5u
-meas tran tn_first when dn=0 rise=1 from=0.5u
-meas tran tn_free when dn=0 rise=1 from=$&tp_free4
-let lead_turns = (tn_first-tp_first)*f0_mhz*1e6
-let lead_settled_turns = (tn_free-tp_free4)*f0_mhz*1e6
-echo "lead_turns = $&lead_turns"
-echo "lead_settled_turns = $&lead_settled_turns"
+    meas tran tp_first when dp=0 rise=1 from=0.5u
+    meas tran tn_first when dn=0 rise=1 from=0.5u
+    meas tran tn_free when dn=0 rise=1 from=$&tp_free4
+    let lead_turns = (tn_first-tp_first)*f0_mhz*1e6
+    let lead_settled_turns = (tn_free-tp_free4)*f0_mhz*1e6
+    echo "lead_turns = $&lead_turns"
+    echo "lead_settled_turns = $&lead_settled_turns"
 
-* GAIN
-let vd = v(pvgp)-v(pvgn)
-meas tran tp_pos1 when dp=0 rise=1 from=2.8u
-meas tran tp_pos3 when dp=0 rise=3 from=2.8u
-meas tran tn_pos1 when dn=0 rise=1 from=2.8u
-meas tran tn_pos3 when dn=0 rise=3 from=2.8u
-meas tran vd_pos avg vd from=2.8u to=4.2u
-meas tran tp_neg1 when dp=0 rise=1 from=4.4u
-meas tran tp_neg3 when dp=0 rise=3 from=4.4u
-meas tran tn_neg1 when dn=0 rise=1 from=4.4u
-meas tran tn_neg3 when dn=0 rise=3 from=4.4u
-meas tran vd_neg avg vd from=4.4u to=5.8u
-let beat_pos = 2/(tp_pos3-tp_pos1) - 2/(tn_pos3-tn_pos1)
-let beat_neg = 2/(tp_neg3-tp_neg1) - 2/(tn_neg3-tn_neg1)
-let ks_mhz_v = (beat_pos-beat_neg)/(vd_pos-vd_neg)/1e6
-echo "ks_mhz_v = $&ks_mhz_v"
+* SUPPLY CURRENT AND OPERATING POINT
+    meas tran idd_avg avg i(vdd) from=0.9u to=2.6u
+    let idd_ua = -idd_avg*1e6
+    let ibias_ua = 2e6*i(vrbias)[0]
+    echo "idd_ua = $&idd_ua"
+    echo "ibias_ua = $&ibias_ua"
 
-* SUPPLY CURRENT
-meas tran idd_avg avg i(vdd) from=0.9u to=2.6u
-let idd_ua = -idd_avg*1e6
-let ibias_ua = 2e6*i(vrbias)[0]
-echo "idd_ua = $&idd_ua"
-echo "ibias_ua = $&ibias_ua"
+* HALF AND REPLICA CURRENTS, from the drops across their equal R_s
+    let vhalf = v(xdut.xgm.sp)-v(xdut.xgm.com)
+    let vreplica = v(xdut.xgm.sr)-v(xdut.xgm.com)
+    meas tran vhalf_avg avg vhalf from=0.9u to=2.6u
+    meas tran vreplica_avg avg vreplica from=0.9u to=2.6u
+    let half_replica_ratio = vhalf_avg/vreplica_avg
+    echo "half_replica_ratio = $&half_replica_ratio"
+
+* HEADROOM
+    meas tran rail_avg avg v(xdut.ip) from=0.9u to=2.6u
+    meas tran swing_max max dp from=0.9u to=2.6u
+    meas tran swing_min min dp from=0.9u to=2.6u
+    let swing_v = (swing_max-swing_min)/2
+    echo "rail_v = $&rail_avg"
+    echo "swing_v = $&swing_v"
+  end
+end
 
 * START FROM THE SYMMETRIC STATE
+alterparam cm=0.6
 alterparam vhold=0
 reset
 tran 2n 2.5u

@@ -33,6 +33,10 @@ let iref = v(xbias.x)
 let ib = i(vib)
 meas tran iref_end avg iref from=38u to=40u
 meas tran ib_end avg ib from=38u to=40u
+let idd = -i(vramp)
+meas tran idd_end avg idd from=38u to=40u
+meas tran vbn_end avg v(vbn) from=38u to=40u
+meas tran st_end avg v(xbias.st) from=38u to=40u
 let eref = abs(iref/iref_end - 1)
 let eib = abs(ib/ib_end - 1)
 * The reference current is read as the voltage across R_bias. A bias that never
@@ -47,11 +51,23 @@ if ib_end > 0.1u
   meas tran tib when eib=0.01 cross=last
   let settle_ib = max(tib - 10u, 0)/1u
 end
-let settle = max(settle_ref, settle_ib)
+* The sink bias is held to 1.2 mV, which is 1 % of the sink current at a gm/Id of 8.
+let settle_vbn = 30
+if vbn_end > 0.1
+  let evbn = abs(v(vbn) - vbn_end)
+  meas tran tvbn when evbn=1.2m cross=last
+  let settle_vbn = max(tvbn - 10u, 0)/1u
+end
+let settle = max(max(settle_ref, settle_ib), settle_vbn)
 let ibias_ua = ib_end/1u
 echo "settle_us = $&settle"
 echo "settle_iref_us = $&settle_ref"
 echo "settle_ibias_us = $&settle_ib"
 echo "ibias_ua = $&ibias_ua"
+echo "settle_vbn_us = $&settle_vbn"
+let idd_end_ua = idd_end/1u
+echo "idd_end_ua = $&idd_end_ua"
+echo "startup_node_v = $&st_end"
+rusage time totiter
 .endc
 .end

@@ -92,3 +92,103 @@ rows they carry stand in ``signoff/pending`` with the reason.
      - Both detectors are reset when the forced level flips or both catches are set.
      - ``quant`` bench, ``tests/test_loop.py``, ``make loop`` (code range over the last 64
        clocks). The whole-loop beat-lock bench is later work.
+
+Second round
+------------
+
+The first transistor cut was run and read as netlists, and the revised plan was read again.
+Each finding below was worked into the circuits of the second cut. Cases C1 and C3 come from a
+separate reading of the plan against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - ngspice stops the whole loop a few clocks after the release. The solution turns to NaN at
+       clock events of the SAFF array, because Newton iterates of kilovolts overflow the PSP
+       gate-tunnelling current, and it stays NaN at every step size. One SAFF with its clock
+       buffer and a slow clock edge reproduces it.
+     - blocks every whole-loop row
+     - A simulator fault, not the circuit. Circuit and bench measures are tried and recorded.
+       Until one holds on the reproducer and on every whole-loop bench at three corners, the
+       whole-loop rows stand pending with a 'tool:' reason, and runs with gate tunnelling off
+       are kept as diagnostics.
+     - ``tests/test_divergence.py`` (twelve reproducer runs must still stop), ``make repro``,
+       ``make diag``, the whole-loop benches in every ``signoff run``
+   * - R12
+     - With the guard active, the codes after the release at +0.8 FS jump between 0 and 16,
+       because detectors cleared at an arbitrary instant land in the wrong state.
+     - blocks dc, step and ramp rows
+     - Detectors held in reset until 1/8 turn after a rising edge of ring N's tap (R15).
+     - ``rearm`` bench, re-arm sweep of the loop calculation (``make loop``,
+       ``tests/test_loop.py``)
+   * - R13
+     - The transconductor was a fully differential pair, not the pseudo-differential one that
+       the specification names.
+     - requirement 1(b)
+     - Each half has its own R_s to a shared node, which a replica half holds.
+     - ``ring`` bench (input common mode moved ±20 mV), ``replica`` bench
+   * - R14
+     - Several devices lay beyond the fitted PSP range (L up to 10 µm, W up to 10 µm per
+       finger).
+     - every figure that these devices set
+     - Series stacks of at most 10 µm and fingers of at most 10 µm, with the bias replicas
+       copying the DAC stacks segment for segment.
+     - ``dac``, ``bias_loop``, ``startup``, ``noise`` and ``ring`` benches rerun on the new
+       devices
+   * - R15
+     - A detector released on ring N's tap edge races the flip-flop that the same edge
+       clocks, and a captured edge repeats at every re-arm.
+     - blocks the dc rows and pvg_swing where it captures
+     - Release from ring N's stage four stages after the tap, 1/8 turn after its edge. The
+       loop calculation also showed that this release needs the second detector to compare P
+       rising with N falling. With P falling against N rising it mis-pairs after every
+       release and forces in lock.
+     - ``rearm`` bench (release-to-edge spacing), ``tests/test_loop.py``
+   * - R16
+     - The replica's gate must sit at the PVG common mode, and VDD/2 misses it by 60 mV at
+       ss_cold and ff_hot.
+     - moves K_s out of the loop calculation's range
+     - The replica gate is a vcm pin driven from the bench's 0.6 V.
+     - ``ring`` bench at every corner with the input common mode at 0.58 and 0.62 V
+       (rows ring_ks_cm_low, ring_ks_cm_high)
+   * - R17
+     - With stacks the channel grows to about 1770 MOS and a dc run would take over an hour, so
+       the ramp would exceed CI's limit.
+     - breaks the CI budget
+     - A lean quantizer, a budget of 30 CPU minutes for a dc run at typical, and each
+       whole-loop bench printing its CPU seconds.
+     - ``cpu_seconds`` of the ``dc``, ``step`` and ``ramp`` benches, ``make diag``
+   * - R18
+     - A remedy for R11 judged on one corner and a few reproducer runs could be called a cure
+       without covering the corners and the netlist.
+     - could hide the whole-loop rows
+     - A remedy counts only when every whole-loop bench completes inside signoff at three
+       corners, once more with the clock phase shifted, and the twelve reproducer runs pass.
+     - the whole-loop benches in every ``signoff run``, ``make repro``
+   * - R19
+     - A beat lock sits at k·fs/K_s of PVG offset, which the guard must break.
+     - R1's false locks go unverified
+     - The loop calculation starts from fs/K_s and 2fs/K_s on C_f, with and without the guard.
+     - ``make loop``, ``tests/test_loop.py`` (beat locks held without the guard and broken
+       with it). The transistor beat-lock run is later work.
+   * - C1
+     - A detector reset at an arbitrary instant forces a loop that is in lock, for about half
+       of all reset instants.
+     - blocks the dc rows
+     - As R12 and R15. The loop calculation sweeps the re-arm instant over a clock at D = 1, 8
+       and 15 and finds no forced clock with the 1/8-turn release, against up to 36 with an
+       immediate clear.
+     - ``tests/test_loop.py``, ``make loop``, ``rearm`` bench
+   * - C3
+     - A current source below each R_s fixes the drain current, so K_s is near zero, while one
+       shared tail source makes the pair fully differential.
+     - requirement 1(b), K_s
+     - Both R_s return to one low-impedance node set by the replica half.
+     - ``ring`` bench (ks_mhz_v), ``replica`` bench

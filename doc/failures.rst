@@ -33,6 +33,23 @@ Bias
   vbp. Smaller source devices and about twice I_ref in the pair bring it to −0.6 mV at every
   corner.
 
+* **DAC full-scale balance of +0.65 % at ff_hot after the stacks.** The sink is now nine 10 µm
+  segments in series, which needs 20 mV more gate voltage than the single 90 µm device, and the
+  gate leakage of the 32 stacks on vbn rose from 0.17 to 0.23 nA each. It is drawn from the
+  sink reference, so the sinks fell 1.3 % behind the sources. A 1:11 splitter on the vbnc feed
+  now sends about 0.1 I_u into vbn, which gives −0.32, −0.20 and +0.30 % at ss_cold, tt and
+  ff_hot (``dac`` bench). The trim centres a leakage that moves with corner and temperature and
+  does not cancel it.
+* **Bias supply up from 3.74 to 4.14 µA at tt with the stacks.** The higher vbn pushed the
+  10 µm fold sinks to 1.7 I_ref. They were narrowed from 1 µm to 0.8 µm, which gives 3.82 µA
+  (``dac`` bench).
+* **ibias of 1.042 µA at tt with the VCO bias output as two 8 µm/10 µm segments.** Widening them
+  to 8.2 µm gives 1.067 µA.
+* **Start-up row blind to the sink bias.** The ``startup`` bench judged only the reference
+  current, while vbn of the first cut took 7.0 to 8.4 µs to settle. The row now also waits for
+  vbn to come within 1 % of the sink current, which reads 7.0, 7.4 and 8.9 µs at tt, ss_cold
+  and ff_hot.
+
 DAC
 ---
 
@@ -64,6 +81,23 @@ VCO integrator
   switch within the tail current, so the low rail sits 45 mV higher than when running. Both
   rings recover alike and the settled lead is 0.249 turn (``ring`` bench, tt), so this is left
   as it is.
+
+* **Fully differential transconductor.** The first cut degenerated one pair with one R_s between
+  the sources and two tail sinks, which rejects common mode. Each half now has its own R_s to a
+  shared node, and a replica half with its gate on the vcm pin sets that node.
+* **Replica out of saturation.** With the replica drain driving the 4 µm/2 µm sink of the shared
+  node, the replica had 54 mV across it, the loop had 8.4 dB of gain and the halves ran at
+  1.215 times the replica current (``replica`` bench, tt). A 1 µm/4 µm sink then lost its
+  operating point at ss_cold for lack of headroom.
+* **Half current following the ring rail.** With the replica drain on the sink gate the halves
+  ran at 0.972, 1.034 and 1.089 times the replica current at ss_cold, tt and ff_hot, and f0 at tt
+  sat 36 kHz from the 3.20 MHz stall (``ring`` bench). The input devices gain about 6 % of
+  current per 100 mV of drain voltage, and the replica drain stayed near 0.65 V while the ring
+  rail moved from 0.58 to 0.91 V. The replica drain is now loaded by a PMOS diode that sits
+  near the running ring rail, and a quarter of the replica current is compared with ibias on the
+  ibias pin, whose voltage drives the sink. The ratio is now 0.998 to 1.003.
+* **f0 112 kHz from a stall at ff_hot.** The ring devices were scaled by 0.9957, which gives 146.6,
+  137.4 and 134.6 kHz at tt, ss_cold and ff_hot (``ring`` bench).
 
 Quantizer
 ---------

@@ -35,6 +35,27 @@ def beat_range(loop, v_c, clocks=200):
     return int(tail.min()), int(tail.max())
 
 
+def rearm_forced(loop, code, rearm="eighth", clocks=100, at=60):
+    """Most forced clocks that one re-arm in lock adds, over the request instant."""
+    vin = np.full(clocks, (code - 8) / 5 * loop.full_scale)
+    base = release_state()
+    run(loop, vin, state=base, rearm=rearm)
+    worst = 0
+    for step in range(loop.substeps):
+        start = release_state()
+        run(loop, vin, state=start, rearm=rearm, requests={(at, step)})
+        worst = max(worst, start.forced - base.forced)
+    return worst
+
+
+def beat_lock(loop, k, guard, clocks=300):
+    """Mean error in FS and code range over the last 64 clocks from k fs/K_s on C_f."""
+    start = release_state()
+    start.v_c = k * loop.fs / loop.K_s
+    tail = run(loop, np.zeros(clocks), state=start, guard=guard)[-64:]
+    return abs(to_fs(tail).mean()), int(tail.min()), int(tail.max())
+
+
 def spread(loop, ks_spread=0.4, rc_spread=0.1):
     for ks in (1 - ks_spread, 1, 1 + ks_spread):
         for r in (1 - rc_spread, 1 + rc_spread):
@@ -54,6 +75,16 @@ def main(argv):
     print(f"k1 = {loop.k1:.4f}, k2 = {loop.k2:.4f}, phase margin = {margin:.1f} deg "
           f"at {crossover * loop.fs / (2 * np.pi) / 1e3:.0f} kHz")
     print(f"phase margin over K_s +-40 % and R, C +-10 %: {low:.1f} to {high:.1f} deg")
+    print("re-arm in lock, most forced clocks over the request instant:")
+    for code in (1, 8, 15):
+        print(f"  D = {code:2d}: {rearm_forced(loop, code)} with the 1/8-turn release, "
+              f"{rearm_forced(loop, code, 'immediate')} with an immediate clear")
+    print("beat locks from k fs/K_s on C_f, error of the last 64 clocks:")
+    for k in (1, 2):
+        for guard in (False, True):
+            error, low, high = beat_lock(loop, k, guard)
+            print(f"  k = {k}, {'with' if guard else 'without'} guard: {error:.3f} FS, "
+                  f"codes {low} to {high}")
     print("K_s   R    C    step mV  overload clocks  beat 70 mV  beat 160 mV")
     for ks, r, c, case in spread(loop):
         print(f"{ks:4.1f} {r:4.1f} {c:4.1f} {step_swing(case) * 1e3:8.1f} "

@@ -126,6 +126,7 @@ class State:
     theta_n: float
     v_c: float = 0.0          # differential voltage on C_f
     code: int = 8
+    forced: int = 0           # clocks in which the guard forced the code
 
 
 def release_state():
@@ -133,26 +134,49 @@ def release_state():
     return State(theta_p=TAP - 1e-9, theta_n=TAP - 0.25 - 1e-9)
 
 
-def run(loop, vin, state=None, guard=True, trace=False):
+RELEASE = 0.125   # detectors leave reset when ring N passes its tap plus 1/8 turn
+
+
+def run(loop, vin, state=None, guard=True, trace=False, rearm="eighth", requests=(),
+        second="p_rise_n_fall"):
     """Run the loop from the release over len(vin) clocks.
 
     vin holds the differential input per clock in volts. Returns the code
     D applied in each clock and, with trace, the peak differential PVG
     voltage in each clock.
+
+    The guard's first detector compares the rising taps of P and N and forces
+    0 while N leads. The second compares P rising with N falling (the rising
+    complement of N) and forces 16 while P leads by more than half a turn.
+    With rearm="eighth" both detectors are held in reset after the reset
+    release and after every re-arm until ring N next passes its tap plus 1/8
+    turn. With rearm="immediate" a re-arm clears them at once. requests holds
+    (clock, substep) pairs at which an extra re-arm is asked for. With
+    second="p_fall_n_rise" the second detector compares P falling with N
+    rising, as in the first cut.
     """
     s = state or release_state()
     pfd_low, pfd_high = Pfd(), Pfd()
+    holding = rearm == "eighth"
     catch_low = catch_high = False
     force_low = force_high = False
+    requests = set(requests)
     dt = loop.Ts / loop.substeps
     g_in, g_z = 1 / loop.R_in, 2 / loop.R_zf
     codes, peaks = [], []
 
-    for v in vin:
+    def rearm_now():
+        nonlocal holding
+        pfd_low.state = pfd_high.state = 0
+        holding = rearm == "eighth"
+
+    for clock, v in enumerate(vin):
         codes.append(s.code)
         dac = 4 * loop.I_u * (loop.levels / 2 - s.code)
         peak = 0.0
-        for _ in range(loop.substeps):
+        for step in range(loop.substeps):
+            if (clock, step) in requests:
+                rearm_now()
             v_d = (v * g_in + dac + s.v_c * g_z) / (g_in + g_z)
             peak = max(peak, abs(v_d))
             s.v_c += dt * (v_d - s.v_c) * g_z / 2 / loop.C_f
@@ -162,15 +186,28 @@ def run(loop, vin, state=None, guard=True, trace=False):
             s.theta_p += f_p * dt
             s.theta_n += f_n * dt
             events = [(x, "p_rise") for x in crossings(p0, s.theta_p, TAP)]
-            events += [(x, "p_fall") for x in crossings(p0, s.theta_p, TAP + 0.5)]
             events += [(x, "n_rise") for x in crossings(n0, s.theta_n, TAP)]
+            if second == "p_rise_n_fall":
+                events += [(x, "n_fall") for x in crossings(n0, s.theta_n, TAP + 0.5)]
+            else:
+                events += [(x, "p_fall") for x in crossings(p0, s.theta_p, TAP + 0.5)]
+            events += [(x, "release") for x in crossings(n0, s.theta_n, TAP + RELEASE)]
             for _, kind in sorted(events):
-                if kind == "p_rise":
+                if kind == "release":
+                    holding = False
+                elif holding:
+                    continue
+                elif kind == "p_rise":
                     pfd_low.a_edge()
+                    if second == "p_rise_n_fall":
+                        pfd_high.a_edge()
                 elif kind == "p_fall":
                     pfd_high.a_edge()
-                else:
+                elif kind == "n_rise":
                     pfd_low.b_edge()
+                    if second != "p_rise_n_fall":
+                        pfd_high.b_edge()
+                else:
                     pfd_high.b_edge()
                 catch_low |= pfd_low.state == -1
                 catch_high |= pfd_high.state == 1
@@ -184,10 +221,11 @@ def run(loop, vin, state=None, guard=True, trace=False):
             force_high = catch_high and not catch_low
             flipped = (force_low and was_high) or (force_high and was_low)
             if flipped or (catch_low and catch_high):
-                pfd_low.state = pfd_high.state = 0
+                rearm_now()
             catch_low = pfd_low.state == -1
             catch_high = pfd_high.state == 1
         s.code = 0 if force_low else loop.levels if force_high else raw
+        s.forced += force_low or force_high
 
     codes = np.array(codes)
     return (codes, np.array(peaks)) if trace else codes

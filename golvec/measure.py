@@ -90,12 +90,26 @@ def period_inputs(trace, middle, full_scale=0.2):
     return np.interp(middle, t, trace["v(vinp)"] - trace["v(vinn)"]) / full_scale
 
 
-def sim_seconds(log_path):
+def log_figure(log_path, pattern, what):
     with open(log_path) as handle:
-        found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", handle.read())
+        found = re.findall(pattern + r" = ([0-9.eE+-]+)", handle.read())
     if not found:
-        raise ValueError(f"{log_path}: no elapsed time")
+        raise ValueError(f"{log_path}: no {what}")
     return float(found[-1])
+
+
+def sim_seconds(log_path):
+    return log_figure(log_path, r"Total elapsed time \(seconds\)", "elapsed time")
+
+
+def cpu_seconds(log_path):
+    """CPU time of the transient analysis, as ngspice's rusage reports it."""
+    return log_figure(log_path, r"Transient analysis time", "transient CPU time")
+
+
+def newton_per_point(log_path):
+    return (log_figure(log_path, r"Transient iterations", "transient iterations")
+            / log_figure(log_path, r"Transient timepoints", "transient time points"))
 
 
 def env_float(name):
@@ -116,8 +130,9 @@ def main(argv):
 
     if kind == "dc":
         vin_fs = env_float("SIGNOFF_VIN_FS")
+        error = dc_error(codes, vin_fs)
         print(f"code_mean_fs = {to_fs(codes[SETTLE:SETTLE + WINDOW]).mean():.5f}")
-        print(f"code_error_fs = {dc_error(codes, vin_fs):.5f}")
+        print(f"code_error_fs = {error:.5f}")
     elif kind == "ramp":
         lead, ramp = SETTLE, 128
         used = codes[:lead + ramp]
@@ -126,7 +141,10 @@ def main(argv):
         inputs = period_inputs(trace, middle[:lead + ramp])
         print(f"inl_fs = {ramp_inl(used[lead:], inputs[lead:]):.5f}")
     print(f"clocks = {len(codes)}")
-    print(f"sim_seconds = {sim_seconds(os.path.join(folder, 'run.log')):.1f}")
+    log = os.path.join(folder, "run.log")
+    print(f"sim_seconds = {sim_seconds(log):.1f}")
+    print(f"cpu_seconds = {cpu_seconds(log):.1f}")
+    print(f"newton_per_point = {newton_per_point(log):.2f}")
 
 
 if __name__ == "__main__":

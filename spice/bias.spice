@@ -2,15 +2,16 @@
 * junction areas are left unset on purpose so the PDK applies its own pre-layout estimate
 
 * AMPLIFIER
-* The amplifier also supplies the gate leakage of every PMOS on vbp (roughly 0.35 nA per DAC source at ff_hot),
-* which appears as input offset, so the pair current is not made smaller than about 2 I_ref.
-* A folded cascode is used because vbp sits up to 0.7 V at 1.32 V, above the drain range of a PMOS pair whose
+* The amplifier also supplies the gate leakage of every PMOS on vbp (roughly 0.1 nA per DAC source stack at
+* ff_hot), which appears as input offset, so the pair current is not made smaller than about 1.5 I_ref.
+* A folded cascode is used because vbp sits up to 0.8 V at 1.32 V, above the drain range of a PMOS pair whose
 * gates are at 0.32 V.
-xmt tail vbp vdd vdd sg13_lv_pmos w=4u l=12.5u       ; about 2 I_ref, short because its ratio need not be exact
+xmt1 tail1 vbp vdd vdd sg13_lv_pmos w=4u l=6.25u    ; about 1.6 I_ref from 12.5 um in two segments, short because its ratio need not be exact
+xmt2 tail vbp tail1 vdd sg13_lv_pmos w=4u l=6.25u
 xm1 f1 vref tail tail sg13_lv_pmos w=8u l=2u         ; PMOS pair in weak inversion for the 0.32 V input
 xm2 f2 x tail tail sg13_lv_pmos w=8u l=2u            ; bulk on the common source keeps the tail out of triode at 1.08 V
-xmf1 f1 vbn vss vss sg13_lv_nmos w=1u l=10u          ; fold sinks, about 1.4 I_ref each
-xmf2 f2 vbn vss vss sg13_lv_nmos w=1u l=10u
+xmf1 f1 vbn vss vss sg13_lv_nmos w=0.8u l=10u        ; fold sinks, about 1.4 I_ref each
+xmf2 f2 vbn vss vss sg13_lv_nmos w=0.8u l=10u
 xmc1 vbp vbnc f1 vss sg13_lv_nmos w=2u l=1u          ; fold cascodes share the DAC sink cascode bias
 xmc2 amn vbnc f2 vss sg13_lv_nmos w=2u l=1u
 xml1 vbp amn vdd vdd sg13_lv_pmos w=1u l=4u          ; mirror load, diode on the sense side
@@ -22,32 +23,83 @@ xml2 amn amn vdd vdd sg13_lv_pmos w=1u l=4u
 xcc vbp vdd cap_cmim w=81.6u l=81.6u                 ; 10 pF
 
 * REFERENCE BRANCH
-xm0 c0 vbp vdd vdd sg13_lv_pmos w=0.5u l=50u m=16     ; 16 copies of the DAC source
+* Every replica stack is the DAC unit's own stack, segment for segment, so that the PDK's
+* L dependence cancels in the ratio.
+xm01 c01 vbp vdd vdd sg13_lv_pmos w=0.5u l=10u m=16  ; 16 copies of the DAC source stack
+xm02 c02 vbp c01 vdd sg13_lv_pmos w=0.5u l=10u m=16
+xm03 c03 vbp c02 vdd sg13_lv_pmos w=0.5u l=10u m=16
+xm04 c04 vbp c03 vdd sg13_lv_pmos w=0.5u l=10u m=16
+xm05 c0 vbp c04 vdd sg13_lv_pmos w=0.5u l=10u m=16
 xm0c x vbpc c0 vdd sg13_lv_pmos w=2u l=1u m=16       ; 16 copies of the DAC cascode
 xrb1 x rbm vss rppd w=0.5u l=590.5u b=0              ; same segment as R_in, so I_ref tracks the input resistors
 xrb2 rbm vss vss rppd w=0.5u l=590.5u b=0
 
 * NMOS SINK BIAS
-* The sink reference carries the full I_ref because gate leakage of every sink on vbn is drawn from it.
-* At ff_hot this leakage is roughly 0.15 nA per sink.
-xmq c1 vbp vdd vdd sg13_lv_pmos w=0.5u l=50u m=16     ; I_ref, 16 copies of the DAC source
+* The sink reference carries the full I_ref because gate leakage of every sink stack on vbn is drawn
+* from it, roughly 0.23 nA per stack at ff_hot.
+xmq1 c11 vbp vdd vdd sg13_lv_pmos w=0.5u l=10u m=16  ; I_ref, 16 copies of the DAC source stack
+xmq2 c12 vbp c11 vdd sg13_lv_pmos w=0.5u l=10u m=16
+xmq3 c13 vbp c12 vdd sg13_lv_pmos w=0.5u l=10u m=16
+xmq4 c14 vbp c13 vdd sg13_lv_pmos w=0.5u l=10u m=16
+xmq5 c1 vbp c14 vdd sg13_lv_pmos w=0.5u l=10u m=16
 xmqc vbn vbpc c1 vdd sg13_lv_pmos w=2u l=1u m=16
 xmnc vbn vbnc c2 vss sg13_lv_nmos w=1u l=1u m=16     ; low-voltage cascode diode, 16 copies of the DAC sink
-xmns c2 vbn vss vss sg13_lv_nmos w=0.3u l=90u m=16
+xmns1 c2 vbn c21 vss sg13_lv_nmos w=0.3u l=10u m=16  ; 16 copies of the DAC sink stack
+xmns2 c21 vbn c22 vss sg13_lv_nmos w=0.3u l=10u m=16
+xmns3 c22 vbn c23 vss sg13_lv_nmos w=0.3u l=10u m=16
+xmns4 c23 vbn c24 vss sg13_lv_nmos w=0.3u l=10u m=16
+xmns5 c24 vbn c25 vss sg13_lv_nmos w=0.3u l=10u m=16
+xmns6 c25 vbn c26 vss sg13_lv_nmos w=0.3u l=10u m=16
+xmns7 c26 vbn c27 vss sg13_lv_nmos w=0.3u l=10u m=16
+xmns8 c27 vbn c28 vss sg13_lv_nmos w=0.3u l=10u m=16
+xmns9 c28 vbn vss vss sg13_lv_nmos w=0.3u l=10u m=16
 
-* CASCODE BIAS
-xmpf vbnc vbp vdd vdd sg13_lv_pmos w=0.5u l=40u      ; feeds about 1.5 I_u
-xmbn vbnc vbnc vss vss sg13_lv_nmos w=0.3u l=90u     ; sink geometry, so vbnc tracks vbn
-xmnf vbpc vbn vss vss sg13_lv_nmos w=0.5u l=75u      ; feeds about 2 I_u
-xmbp vbpc vbpc vdd vdd sg13_lv_pmos w=0.5u l=50u     ; source geometry, so vbpc tracks vbp
+* CASCODE BIAS AND LEAKAGE TRIM
+* The leakage on vbn leaves the sinks behind the sources by about 1.3 % at ff_hot and 0.15 % at
+* ss_cold. One part in twelve of the vbnc feed is steered into vbn, which centers that drift across
+* the corners.
+xmpf1 f31 vbp vdd vdd sg13_lv_pmos w=0.5u l=10u     ; feeds about 1.3 I_u, four of the five source segments
+xmpf2 f32 vbp f31 vdd sg13_lv_pmos w=0.5u l=10u
+xmpf3 f33 vbp f32 vdd sg13_lv_pmos w=0.5u l=10u
+xmpf4 f34 vbp f33 vdd sg13_lv_pmos w=0.5u l=10u
+xmsc vbnc vbpc f34 vdd sg13_lv_pmos w=3.3u l=1u ng=11 ; eleven fingers of the splitter to vbnc
+xmst vbn vbpc f34 vdd sg13_lv_pmos w=0.3u l=1u      ; one finger, about 0.1 I_u into vbn
+xmbn1 vbnc vbnc b41 vss sg13_lv_nmos w=0.3u l=10u    ; sink stack, so vbnc tracks vbn
+xmbn2 b41 vbnc b42 vss sg13_lv_nmos w=0.3u l=10u
+xmbn3 b42 vbnc b43 vss sg13_lv_nmos w=0.3u l=10u
+xmbn4 b43 vbnc b44 vss sg13_lv_nmos w=0.3u l=10u
+xmbn5 b44 vbnc b45 vss sg13_lv_nmos w=0.3u l=10u
+xmbn6 b45 vbnc b46 vss sg13_lv_nmos w=0.3u l=10u
+xmbn7 b46 vbnc b47 vss sg13_lv_nmos w=0.3u l=10u
+xmbn8 b47 vbnc b48 vss sg13_lv_nmos w=0.3u l=10u
+xmbn9 b48 vbnc vss vss sg13_lv_nmos w=0.3u l=10u
+xmnf1 vbpc vbn f51 vss sg13_lv_nmos w=0.6u l=10u     ; feeds 2 I_u, the sink stack at twice the width
+xmnf2 f51 vbn f52 vss sg13_lv_nmos w=0.6u l=10u
+xmnf3 f52 vbn f53 vss sg13_lv_nmos w=0.6u l=10u
+xmnf4 f53 vbn f54 vss sg13_lv_nmos w=0.6u l=10u
+xmnf5 f54 vbn f55 vss sg13_lv_nmos w=0.6u l=10u
+xmnf6 f55 vbn f56 vss sg13_lv_nmos w=0.6u l=10u
+xmnf7 f56 vbn f57 vss sg13_lv_nmos w=0.6u l=10u
+xmnf8 f57 vbn f58 vss sg13_lv_nmos w=0.6u l=10u
+xmnf9 f58 vbn vss vss sg13_lv_nmos w=0.6u l=10u
+xmbp1 b61 vbpc vdd vdd sg13_lv_pmos w=0.5u l=10u     ; source stack, so vbpc tracks vbp
+xmbp2 b62 vbpc b61 vdd sg13_lv_pmos w=0.5u l=10u
+xmbp3 b63 vbpc b62 vdd sg13_lv_pmos w=0.5u l=10u
+xmbp4 b64 vbpc b63 vdd sg13_lv_pmos w=0.5u l=10u
+xmbp5 vbpc vbpc b64 vdd sg13_lv_pmos w=0.5u l=10u
 
 * VCO BIAS OUTPUT
-xmib cb vbp vdd vdd sg13_lv_pmos w=10u l=25u         ; 2 I_ref into the NMOS diode of the transconductor, half the DAC length
+xmib1 cb1 vbp vdd vdd sg13_lv_pmos w=8.2u l=10u      ; 2 I_ref into the transconductor replica comparison, width set at tt
+xmib2 cb vbp cb1 vdd sg13_lv_pmos w=8.2u l=10u
 xmibc ibias vbpc cb vdd sg13_lv_pmos w=4u l=1u
 
 * START-UP
 * The pull-up is kept weak so the sense device wins as soon as vbn reaches about 0.3 V.
-xsup st vss vdd vdd sg13_lv_pmos w=0.15u l=50u       ; weak pull-up, about 0.1 uA
+xsup1 st1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u    ; weak pull-up, about 0.1 uA from 50 um in five segments
+xsup2 st2 vss st1 vdd sg13_lv_pmos w=0.15u l=10u
+xsup3 st3 vss st2 vdd sg13_lv_pmos w=0.15u l=10u
+xsup4 st4 vss st3 vdd sg13_lv_pmos w=0.15u l=10u
+xsup5 st vss st4 vdd sg13_lv_pmos w=0.15u l=10u
 xsdn st vbn vss vss sg13_lv_nmos w=2u l=0.5u         ; releases the start-up once the sink bias is alive
 xskk vbp st vss vss sg13_lv_nmos w=0.3u l=1u         ; pulls vbp down while the loop is dead
 xskc vbpc st vss vss sg13_lv_nmos w=0.3u l=1u        ; vbpc is fed from vbn, so it needs its own kick

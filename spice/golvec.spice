@@ -4,7 +4,7 @@
 .include dac.spice
 .include bias.spice
 
-.subckt golvec vinp vinn vref clk rst_n
+.subckt golvec vinp vinn vcm vref clk rst_n
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + vdd vss
 
@@ -12,7 +12,7 @@
 xpvg vinp vinn pvgp pvgn rst vdd vss pvg
 
 * VCO INTEGRATOR
-xcore pvgp pvgn ibias rst
+xcore pvgp pvgn vcm ibias rst
 + php0 php1 php2 php3 php4 php5 php6 php7 php8 php9 php10 php11 php12 php13 php14 php15
 + phpb0 phpb1 phpb2 phpb3 phpb4 phpb5 phpb6 phpb7 phpb8 phpb9 phpb10 phpb11 phpb12 phpb13 phpb14
 + phpb15
@@ -44,4 +44,5 @@ cwpvgp pvgp vss 30f   $ estimate: PVG net from the input network to gm and 16 DA
 cwpvgn pvgn vss 30f   $ estimate: as pvgp
 cwrst rst vss 15f     $ estimate: reset net to the PVG switch and both rings
 cwibias ibias vss 10f $ estimate: bias line to the core
+cwvcm vcm vss 10f     $ estimate: common-mode pin to the transconductor replica
 .ends golvec

@@ -69,3 +69,43 @@ def test_guard_breaks_beat_lock():
         start.v_c = 0.07
         tail = run(loop, np.zeros(200), state=start, guard=guard)[-64:]
         assert (tail.max() - tail.min() <= 2) == settles
+
+
+def extra_forced(loop, code, rearm, second="p_rise_n_fall", instants=range(0, 64, 8)):
+    """Forced clocks added by one re-arm request in lock, per request instant."""
+    vin = np.full(100, (code - 8) / 5 * loop.full_scale)
+    base = release_state()
+    run(loop, vin, state=base, rearm=rearm, second=second)
+    extra = []
+    for step in instants:
+        start = release_state()
+        run(loop, vin, state=start, rearm=rearm, second=second, requests={(60, step)})
+        extra.append(start.forced - base.forced)
+    return extra
+
+
+@pytest.mark.parametrize("code", [1, 8, 15])
+def test_rearm_in_lock_is_silent(code):
+    assert extra_forced(Loop(), code, "eighth") == [0] * 8
+
+
+def test_immediate_rearm_forces_in_lock():
+    # a detector cleared at an arbitrary instant can land in the wrong state
+    extra = extra_forced(Loop(), 8, "immediate")
+    assert max(extra) >= 2 and min(extra) == 0
+
+
+def test_release_rule_needs_rising_pair_in_second_detector():
+    # P falling against N rising mis-pairs after a release 1/8 turn past N's tap
+    assert min(extra_forced(Loop(), 8, "eighth", second="p_fall_n_rise")) > 0
+
+
+@pytest.mark.parametrize("k", [1, 2])
+def test_beat_lock_needs_guard(k):
+    loop = Loop()
+    for guard in (False, True):
+        start = release_state()
+        start.v_c = k * loop.fs / loop.K_s
+        tail = run(loop, np.zeros(300), state=start, guard=guard)[-64:]
+        error = abs(to_fs(tail).mean())
+        assert (error < 0.01) == guard

@@ -103,3 +103,16 @@ def test_sim_seconds(tmp_path):
     log.write_text("nothing here\n")
     with pytest.raises(ValueError):
         sim_seconds(log)
+
+
+def test_cpu_and_newton_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Transient analysis time = 1234.5\nTransient iterations = 9800\n"
+                   "Transient timepoints = 1000\n")
+    assert measure.cpu_seconds(log) == 1234.5
+    assert measure.newton_per_point(log) == pytest.approx(9.8)
+    log.write_text("Transient iterations = 9800\n")
+    with pytest.raises(ValueError):
+        measure.cpu_seconds(log)
+    with pytest.raises(ValueError):
+        measure.newton_per_point(log)

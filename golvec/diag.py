@@ -1,0 +1,69 @@
+"""Whole-loop diagnostic runs with gate tunnelling switched off.
+
+Run as `python3 -m golvec.diag [dc_n08 dc_0 dc_p08 step ramp] [--corner tt]`.
+The decks are the sign-off decks, run by ngspice directly on a copy of the
+kit's low-voltage MOS library that differs only in swigate. The figures are
+diagnostics of the circuit's function and never stand for a row.
+"""
+
+from concurrent.futures import ThreadPoolExecutor
+import os
+from pathlib import Path
+import subprocess
+import sys
+
+from golvec.sim import ROOT, diagnostic_models, header, run_deck
+
+CORNERS = {"tt": ("tt", 27, 1.2), "ss_cold": ("ss", -10, 1.08), "ff_hot": ("ff", 70, 1.32)}
+RUNS = {"dc_n08": ("dc", {"vin_fs": -0.8}), "dc_0": ("dc", {"vin_fs": 0.0}),
+        "dc_p08": ("dc", {"vin_fs": 0.8}), "step": ("step", {}), "ramp": ("ramp", {})}
+
+
+def deck_for(bench, corner, models, params):
+    process, temp, vdd = CORNERS[corner]
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        parts = line.split()
+        if len(parts) == 2 and parts[0].lower() == ".include":
+            line = f".include {ROOT / parts[1]}"
+        body.append(line)
+    head = header(process, models=models, temp=temp, vdd=vdd, params=params)
+    return "\n".join([lines[0] + " (diagnostic, gate tunnelling off)", head.rstrip()] + body) + "\n"
+
+
+def run_one(name, corner, models, folder):
+    bench, params = RUNS[name]
+    run_folder = folder / corner / name
+    run_deck(deck_for(bench, corner, models, params), run_folder)
+    env = dict(os.environ, SIGNOFF_DIR=str(run_folder), SIGNOFF_VDD=str(CORNERS[corner][2]))
+    env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
+    post = subprocess.run([sys.executable, "-m", "golvec.measure", bench], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
+    figures = post.stdout.strip().splitlines()
+    if post.returncode != 0:
+        figures.append(f"measure failed: {post.stderr.strip()}")
+    log = (run_folder / "run.log").read_text()
+    figures += [line.strip() for line in log.splitlines() if line.startswith("power_uw")
+                or line.startswith("pvg_swing_mv")]
+    return name, figures
+
+
+def main(argv):
+    corner = "tt"
+    if "--corner" in argv:
+        corner = argv[argv.index("--corner") + 1]
+        argv = [arg for arg in argv if arg not in ("--corner", corner)]
+    names = argv[1:] or list(RUNS)
+    folder = ROOT / "build" / "diag"
+    models = diagnostic_models(folder / "models")
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        results = list(pool.map(lambda name: run_one(name, corner, models, folder), names))
+    print(f"diagnostic runs at {corner}, gate tunnelling off, not for any row")
+    for name, figures in results:
+        for figure in figures:
+            print(f"{name}: {figure}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
