@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps run test pytest signoff loop repro diag clean
+.PHONY: all deps run test pytest signoff loop repro diag overload clean
 
 all: run
 
@@ -40,6 +40,9 @@ repro: deps
 
 diag: deps
 	$(PYTHON) -m golvec.diag --corner $(CORNER)
+
+overload: deps
+	$(PYTHON) -m golvec.diag overload --corner $(CORNER)
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,10 @@
 Phase quantizer with stand-in ring phases
 .include spice/quant.spice
 
+* The stand-in taps swing from vdd down to the low rail of the running rings,
+* 0.57, 0.73 and 0.90 V at ss_cold, tt and ff_hot.
+.param vlow={1.375*vdd-0.915}
+
 * SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -8,82 +12,89 @@ vss vss 0 0
 * CLOCK AND RESET
 vclk clk_source 0 pulse(0 {vdd} 99.9500n 100p 100p 195.2125n 390.6250n)
 rclk clk_source clk 1k
-vrst rst_source 0 pwl(0 0 1467.1375n 0 1467.2375n {vdd})
+vrst rst_source 0 pwl(0 0 300n 0 300.1n {vdd})
 rrst rst_source rst_n 1k
+
+* SIMULATOR
+* The default charge tolerance of 10 fC is larger than the whole swing of a logic
+* node here, so the time-step control would step over a detector's set and reset
+* in one step and land it in a wrong state. 0.1 fC lets it follow every state node.
+.options chgtol=1e-16
 
 * RING P
 * Each stage holds its frozen level until the rings are released, just after
 * the clock edge that ends reset. Ring P then runs at 38/32 turns per clock, so
-* every sample falls midway between two stage crossings.
-vp0 sp0 0 pulse({vdd} 0.55 2139.5016n 2n 2n 162.4737n 328.9474n)
-vpb0 spb0 0 pulse(0.55 {vdd} 2139.5016n 2n 2n 162.4737n 328.9474n)
-vp1 sp1 0 pulse(0.55 {vdd} 2149.7812n 2n 2n 162.4737n 328.9474n)
-vpb1 spb1 0 pulse({vdd} 0.55 2149.7812n 2n 2n 162.4737n 328.9474n)
-vp2 sp2 0 pulse({vdd} 0.55 2160.0609n 2n 2n 162.4737n 328.9474n)
-vpb2 spb2 0 pulse(0.55 {vdd} 2160.0609n 2n 2n 162.4737n 328.9474n)
-vp3 sp3 0 pulse(0.55 {vdd} 2170.3405n 2n 2n 162.4737n 328.9474n)
-vpb3 spb3 0 pulse({vdd} 0.55 2170.3405n 2n 2n 162.4737n 328.9474n)
-vp4 sp4 0 pulse({vdd} 0.55 2180.6201n 2n 2n 162.4737n 328.9474n)
-vpb4 spb4 0 pulse(0.55 {vdd} 2180.6201n 2n 2n 162.4737n 328.9474n)
-vp5 sp5 0 pulse(0.55 {vdd} 2190.8997n 2n 2n 162.4737n 328.9474n)
-vpb5 spb5 0 pulse({vdd} 0.55 2190.8997n 2n 2n 162.4737n 328.9474n)
-vp6 sp6 0 pulse({vdd} 0.55 2201.1793n 2n 2n 162.4737n 328.9474n)
-vpb6 spb6 0 pulse(0.55 {vdd} 2201.1793n 2n 2n 162.4737n 328.9474n)
-vp7 sp7 0 pulse(0.55 {vdd} 2211.4589n 2n 2n 162.4737n 328.9474n)
-vpb7 spb7 0 pulse({vdd} 0.55 2211.4589n 2n 2n 162.4737n 328.9474n)
-vp8 sp8 0 pulse(0.55 {vdd} 2057.2648n 2n 2n 162.4737n 328.9474n)
-vpb8 spb8 0 pulse({vdd} 0.55 2057.2648n 2n 2n 162.4737n 328.9474n)
-vp9 sp9 0 pulse({vdd} 0.55 2067.5444n 2n 2n 162.4737n 328.9474n)
-vpb9 spb9 0 pulse(0.55 {vdd} 2067.5444n 2n 2n 162.4737n 328.9474n)
-vp10 sp10 0 pulse(0.55 {vdd} 2077.8240n 2n 2n 162.4737n 328.9474n)
-vpb10 spb10 0 pulse({vdd} 0.55 2077.8240n 2n 2n 162.4737n 328.9474n)
-vp11 sp11 0 pulse({vdd} 0.55 2088.1036n 2n 2n 162.4737n 328.9474n)
-vpb11 spb11 0 pulse(0.55 {vdd} 2088.1036n 2n 2n 162.4737n 328.9474n)
-vp12 sp12 0 pulse(0.55 {vdd} 2098.3832n 2n 2n 162.4737n 328.9474n)
-vpb12 spb12 0 pulse({vdd} 0.55 2098.3832n 2n 2n 162.4737n 328.9474n)
-vp13 sp13 0 pulse({vdd} 0.55 2108.6628n 2n 2n 162.4737n 328.9474n)
-vpb13 spb13 0 pulse(0.55 {vdd} 2108.6628n 2n 2n 162.4737n 328.9474n)
-vp14 sp14 0 pulse(0.55 {vdd} 2118.9424n 2n 2n 162.4737n 328.9474n)
-vpb14 spb14 0 pulse({vdd} 0.55 2118.9424n 2n 2n 162.4737n 328.9474n)
-vp15 sp15 0 pulse({vdd} 0.55 2129.2220n 2n 2n 162.4737n 328.9474n)
-vpb15 spb15 0 pulse(0.55 {vdd} 2129.2220n 2n 2n 162.4737n 328.9474n)
+* every sample falls midway between two stage crossings, 2 ns clear of the
+* 6 ns edges.
+vp0 sp0 0 pulse({vdd} {vlow} 965.6266n 6n 6n 158.4737n 328.9474n)
+vpb0 spb0 0 pulse({vlow} {vdd} 965.6266n 6n 6n 158.4737n 328.9474n)
+vp1 sp1 0 pulse({vlow} {vdd} 975.9062n 6n 6n 158.4737n 328.9474n)
+vpb1 spb1 0 pulse({vdd} {vlow} 975.9062n 6n 6n 158.4737n 328.9474n)
+vp2 sp2 0 pulse({vdd} {vlow} 986.1859n 6n 6n 158.4737n 328.9474n)
+vpb2 spb2 0 pulse({vlow} {vdd} 986.1859n 6n 6n 158.4737n 328.9474n)
+vp3 sp3 0 pulse({vlow} {vdd} 996.4655n 6n 6n 158.4737n 328.9474n)
+vpb3 spb3 0 pulse({vdd} {vlow} 996.4655n 6n 6n 158.4737n 328.9474n)
+vp4 sp4 0 pulse({vdd} {vlow} 1006.7451n 6n 6n 158.4737n 328.9474n)
+vpb4 spb4 0 pulse({vlow} {vdd} 1006.7451n 6n 6n 158.4737n 328.9474n)
+vp5 sp5 0 pulse({vlow} {vdd} 1017.0247n 6n 6n 158.4737n 328.9474n)
+vpb5 spb5 0 pulse({vdd} {vlow} 1017.0247n 6n 6n 158.4737n 328.9474n)
+vp6 sp6 0 pulse({vdd} {vlow} 1027.3043n 6n 6n 158.4737n 328.9474n)
+vpb6 spb6 0 pulse({vlow} {vdd} 1027.3043n 6n 6n 158.4737n 328.9474n)
+vp7 sp7 0 pulse({vlow} {vdd} 1037.5839n 6n 6n 158.4737n 328.9474n)
+vpb7 spb7 0 pulse({vdd} {vlow} 1037.5839n 6n 6n 158.4737n 328.9474n)
+vp8 sp8 0 pulse({vlow} {vdd} 883.3898n 6n 6n 158.4737n 328.9474n)
+vpb8 spb8 0 pulse({vdd} {vlow} 883.3898n 6n 6n 158.4737n 328.9474n)
+vp9 sp9 0 pulse({vdd} {vlow} 893.6694n 6n 6n 158.4737n 328.9474n)
+vpb9 spb9 0 pulse({vlow} {vdd} 893.6694n 6n 6n 158.4737n 328.9474n)
+vp10 sp10 0 pulse({vlow} {vdd} 903.9490n 6n 6n 158.4737n 328.9474n)
+vpb10 spb10 0 pulse({vdd} {vlow} 903.9490n 6n 6n 158.4737n 328.9474n)
+vp11 sp11 0 pulse({vdd} {vlow} 914.2286n 6n 6n 158.4737n 328.9474n)
+vpb11 spb11 0 pulse({vlow} {vdd} 914.2286n 6n 6n 158.4737n 328.9474n)
+vp12 sp12 0 pulse({vlow} {vdd} 924.5082n 6n 6n 158.4737n 328.9474n)
+vpb12 spb12 0 pulse({vdd} {vlow} 924.5082n 6n 6n 158.4737n 328.9474n)
+vp13 sp13 0 pulse({vdd} {vlow} 934.7878n 6n 6n 158.4737n 328.9474n)
+vpb13 spb13 0 pulse({vlow} {vdd} 934.7878n 6n 6n 158.4737n 328.9474n)
+vp14 sp14 0 pulse({vlow} {vdd} 945.0674n 6n 6n 158.4737n 328.9474n)
+vpb14 spb14 0 pulse({vdd} {vlow} 945.0674n 6n 6n 158.4737n 328.9474n)
+vp15 sp15 0 pulse({vdd} {vlow} 955.3470n 6n 6n 158.4737n 328.9474n)
+vpb15 spb15 0 pulse({vlow} {vdd} 955.3470n 6n 6n 158.4737n 328.9474n)
 
 * RING N
 * Ring N runs at 41/32 turns per clock here and at 35/32 in the second run, so
 * the phase difference moves by exactly three code steps per clock and the
 * samples stay clear of its crossings.
-vn0 sn0 0 pulse(0.55 {vdd} 2057.2648n 2n 2n 150.4390n 304.8780n)
-vnb0 snb0 0 pulse({vdd} 0.55 2057.2648n 2n 2n 150.4390n 304.8780n)
-vn1 sn1 0 pulse({vdd} 0.55 2066.7922n 2n 2n 150.4390n 304.8780n)
-vnb1 snb1 0 pulse(0.55 {vdd} 2066.7922n 2n 2n 150.4390n 304.8780n)
-vn2 sn2 0 pulse(0.55 {vdd} 2076.3197n 2n 2n 150.4390n 304.8780n)
-vnb2 snb2 0 pulse({vdd} 0.55 2076.3197n 2n 2n 150.4390n 304.8780n)
-vn3 sn3 0 pulse({vdd} 0.55 2085.8471n 2n 2n 150.4390n 304.8780n)
-vnb3 snb3 0 pulse(0.55 {vdd} 2085.8471n 2n 2n 150.4390n 304.8780n)
-vn4 sn4 0 pulse(0.55 {vdd} 2095.3746n 2n 2n 150.4390n 304.8780n)
-vnb4 snb4 0 pulse({vdd} 0.55 2095.3746n 2n 2n 150.4390n 304.8780n)
-vn5 sn5 0 pulse({vdd} 0.55 2104.9020n 2n 2n 150.4390n 304.8780n)
-vnb5 snb5 0 pulse(0.55 {vdd} 2104.9020n 2n 2n 150.4390n 304.8780n)
-vn6 sn6 0 pulse(0.55 {vdd} 2114.4294n 2n 2n 150.4390n 304.8780n)
-vnb6 snb6 0 pulse({vdd} 0.55 2114.4294n 2n 2n 150.4390n 304.8780n)
-vn7 sn7 0 pulse({vdd} 0.55 2123.9569n 2n 2n 150.4390n 304.8780n)
-vnb7 snb7 0 pulse(0.55 {vdd} 2123.9569n 2n 2n 150.4390n 304.8780n)
-vn8 sn8 0 pulse(0.55 {vdd} 2133.4843n 2n 2n 150.4390n 304.8780n)
-vnb8 snb8 0 pulse({vdd} 0.55 2133.4843n 2n 2n 150.4390n 304.8780n)
-vn9 sn9 0 pulse({vdd} 0.55 2143.0118n 2n 2n 150.4390n 304.8780n)
-vnb9 snb9 0 pulse(0.55 {vdd} 2143.0118n 2n 2n 150.4390n 304.8780n)
-vn10 sn10 0 pulse(0.55 {vdd} 2152.5392n 2n 2n 150.4390n 304.8780n)
-vnb10 snb10 0 pulse({vdd} 0.55 2152.5392n 2n 2n 150.4390n 304.8780n)
-vn11 sn11 0 pulse({vdd} 0.55 2162.0666n 2n 2n 150.4390n 304.8780n)
-vnb11 snb11 0 pulse(0.55 {vdd} 2162.0666n 2n 2n 150.4390n 304.8780n)
-vn12 sn12 0 pulse(0.55 {vdd} 2171.5941n 2n 2n 150.4390n 304.8780n)
-vnb12 snb12 0 pulse({vdd} 0.55 2171.5941n 2n 2n 150.4390n 304.8780n)
-vn13 sn13 0 pulse({vdd} 0.55 2181.1215n 2n 2n 150.4390n 304.8780n)
-vnb13 snb13 0 pulse(0.55 {vdd} 2181.1215n 2n 2n 150.4390n 304.8780n)
-vn14 sn14 0 pulse(0.55 {vdd} 2190.6489n 2n 2n 150.4390n 304.8780n)
-vnb14 snb14 0 pulse({vdd} 0.55 2190.6489n 2n 2n 150.4390n 304.8780n)
-vn15 sn15 0 pulse({vdd} 0.55 2200.1764n 2n 2n 150.4390n 304.8780n)
-vnb15 snb15 0 pulse(0.55 {vdd} 2200.1764n 2n 2n 150.4390n 304.8780n)
+vn0 sn0 0 pulse({vlow} {vdd} 883.3898n 6n 6n 146.4390n 304.8780n)
+vnb0 snb0 0 pulse({vdd} {vlow} 883.3898n 6n 6n 146.4390n 304.8780n)
+vn1 sn1 0 pulse({vdd} {vlow} 892.9172n 6n 6n 146.4390n 304.8780n)
+vnb1 snb1 0 pulse({vlow} {vdd} 892.9172n 6n 6n 146.4390n 304.8780n)
+vn2 sn2 0 pulse({vlow} {vdd} 902.4447n 6n 6n 146.4390n 304.8780n)
+vnb2 snb2 0 pulse({vdd} {vlow} 902.4447n 6n 6n 146.4390n 304.8780n)
+vn3 sn3 0 pulse({vdd} {vlow} 911.9721n 6n 6n 146.4390n 304.8780n)
+vnb3 snb3 0 pulse({vlow} {vdd} 911.9721n 6n 6n 146.4390n 304.8780n)
+vn4 sn4 0 pulse({vlow} {vdd} 921.4996n 6n 6n 146.4390n 304.8780n)
+vnb4 snb4 0 pulse({vdd} {vlow} 921.4996n 6n 6n 146.4390n 304.8780n)
+vn5 sn5 0 pulse({vdd} {vlow} 931.0270n 6n 6n 146.4390n 304.8780n)
+vnb5 snb5 0 pulse({vlow} {vdd} 931.0270n 6n 6n 146.4390n 304.8780n)
+vn6 sn6 0 pulse({vlow} {vdd} 940.5544n 6n 6n 146.4390n 304.8780n)
+vnb6 snb6 0 pulse({vdd} {vlow} 940.5544n 6n 6n 146.4390n 304.8780n)
+vn7 sn7 0 pulse({vdd} {vlow} 950.0819n 6n 6n 146.4390n 304.8780n)
+vnb7 snb7 0 pulse({vlow} {vdd} 950.0819n 6n 6n 146.4390n 304.8780n)
+vn8 sn8 0 pulse({vlow} {vdd} 959.6093n 6n 6n 146.4390n 304.8780n)
+vnb8 snb8 0 pulse({vdd} {vlow} 959.6093n 6n 6n 146.4390n 304.8780n)
+vn9 sn9 0 pulse({vdd} {vlow} 969.1368n 6n 6n 146.4390n 304.8780n)
+vnb9 snb9 0 pulse({vlow} {vdd} 969.1368n 6n 6n 146.4390n 304.8780n)
+vn10 sn10 0 pulse({vlow} {vdd} 978.6642n 6n 6n 146.4390n 304.8780n)
+vnb10 snb10 0 pulse({vdd} {vlow} 978.6642n 6n 6n 146.4390n 304.8780n)
+vn11 sn11 0 pulse({vdd} {vlow} 988.1916n 6n 6n 146.4390n 304.8780n)
+vnb11 snb11 0 pulse({vlow} {vdd} 988.1916n 6n 6n 146.4390n 304.8780n)
+vn12 sn12 0 pulse({vlow} {vdd} 997.7191n 6n 6n 146.4390n 304.8780n)
+vnb12 snb12 0 pulse({vdd} {vlow} 997.7191n 6n 6n 146.4390n 304.8780n)
+vn13 sn13 0 pulse({vdd} {vlow} 1007.2465n 6n 6n 146.4390n 304.8780n)
+vnb13 snb13 0 pulse({vlow} {vdd} 1007.2465n 6n 6n 146.4390n 304.8780n)
+vn14 sn14 0 pulse({vlow} {vdd} 1016.7739n 6n 6n 146.4390n 304.8780n)
+vnb14 snb14 0 pulse({vdd} {vlow} 1016.7739n 6n 6n 146.4390n 304.8780n)
+vn15 sn15 0 pulse({vdd} {vlow} 1026.3014n 6n 6n 146.4390n 304.8780n)
+vnb15 snb15 0 pulse({vlow} {vdd} 1026.3014n 6n 6n 146.4390n 304.8780n)
 
 * RING OUTPUT IMPEDANCE STAND-IN
 rp0 sp0 php0 10k
@@ -199,20 +210,22 @@ xlrst2 vss rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xlrst3 vss rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 .control
-save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(vdd) i(vdd) v(xq.force_high) v(xq.force_low_n)
+save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(vdd) i(vdd) v(xq.force_low) v(xq.force_high_n)
+let top = 0
+let bottom = 0
 
 * RING N FASTER
-tran 0.5n 4496.8750n
-let code_errors = 0
-let guard_errors = 0
+tran 1n 2900n 0 5n
 let half = 0.5*v(vdd)
 let ones = (v(d0) gt half) + (v(d1) gt half) + (v(d2) gt half) + (v(d3) gt half) + (v(d4) gt half) + (v(d5) gt half) + (v(d6) gt half) + (v(d7) gt half) + (v(d8) gt half) + (v(d9) gt half) + (v(d10) gt half) + (v(d11) gt half) + (v(d12) gt half) + (v(d13) gt half) + (v(d14) gt half) + (v(d15) gt half)
-let forced = (v(xq.force_high) gt half) - (v(xq.force_low_n) lt half) + 1
-compose want values 8 8 8 8 8 8 5 2 99 0 0 0
-compose expect values 1 1 1 1 1 1 1 1 9 0 0 0
+let forced = (v(xq.force_high_n) lt half) - (v(xq.force_low) gt half) + 1
+let code_errors = 0
+let guard_errors = 0
+compose want values 8 8 8 5 2 99 0 0
+compose expect values 1 1 1 1 1 9 0 0
 let n = 0
-while n < 12
-  let t = 150.0000n + n*390.6250n
+while n < 8
+  let t = 150n + n*390.625n
   meas tran count find ones at=$&t
   meas tran level find forced at=$&t
   let w = want[n]
@@ -229,59 +242,60 @@ while n < 12
   end
   let n = n + 1
 end
-meas tran supply avg i(vdd) from=100.0000n to=4496.8750n
+meas tran supply avg i(vdd) from=100n to=2900n
 let current = -supply*1e6
 set code0 = "$&code_errors"
 set guard0 = "$&guard_errors"
 set current0 = "$&current"
-meas tran held find ones at=931.2500n
+meas tran held find ones at=540.625n
 set held = "$&held"
 
 * RING N SLOWER
 let top = v(vdd)[0]
-alter @vn0[pulse] = [ 0.55 $&top 2057.2648n 2n 2n 176.5714n 357.1429n ]
-alter @vnb0[pulse] = [ $&top 0.55 2057.2648n 2n 2n 176.5714n 357.1429n ]
-alter @vn1[pulse] = [ $&top 0.55 2068.4255n 2n 2n 176.5714n 357.1429n ]
-alter @vnb1[pulse] = [ 0.55 $&top 2068.4255n 2n 2n 176.5714n 357.1429n ]
-alter @vn2[pulse] = [ 0.55 $&top 2079.5862n 2n 2n 176.5714n 357.1429n ]
-alter @vnb2[pulse] = [ $&top 0.55 2079.5862n 2n 2n 176.5714n 357.1429n ]
-alter @vn3[pulse] = [ $&top 0.55 2090.7469n 2n 2n 176.5714n 357.1429n ]
-alter @vnb3[pulse] = [ 0.55 $&top 2090.7469n 2n 2n 176.5714n 357.1429n ]
-alter @vn4[pulse] = [ 0.55 $&top 2101.9077n 2n 2n 176.5714n 357.1429n ]
-alter @vnb4[pulse] = [ $&top 0.55 2101.9077n 2n 2n 176.5714n 357.1429n ]
-alter @vn5[pulse] = [ $&top 0.55 2113.0684n 2n 2n 176.5714n 357.1429n ]
-alter @vnb5[pulse] = [ 0.55 $&top 2113.0684n 2n 2n 176.5714n 357.1429n ]
-alter @vn6[pulse] = [ 0.55 $&top 2124.2291n 2n 2n 176.5714n 357.1429n ]
-alter @vnb6[pulse] = [ $&top 0.55 2124.2291n 2n 2n 176.5714n 357.1429n ]
-alter @vn7[pulse] = [ $&top 0.55 2135.3898n 2n 2n 176.5714n 357.1429n ]
-alter @vnb7[pulse] = [ 0.55 $&top 2135.3898n 2n 2n 176.5714n 357.1429n ]
-alter @vn8[pulse] = [ 0.55 $&top 2146.5505n 2n 2n 176.5714n 357.1429n ]
-alter @vnb8[pulse] = [ $&top 0.55 2146.5505n 2n 2n 176.5714n 357.1429n ]
-alter @vn9[pulse] = [ $&top 0.55 2157.7112n 2n 2n 176.5714n 357.1429n ]
-alter @vnb9[pulse] = [ 0.55 $&top 2157.7112n 2n 2n 176.5714n 357.1429n ]
-alter @vn10[pulse] = [ 0.55 $&top 2168.8719n 2n 2n 176.5714n 357.1429n ]
-alter @vnb10[pulse] = [ $&top 0.55 2168.8719n 2n 2n 176.5714n 357.1429n ]
-alter @vn11[pulse] = [ $&top 0.55 2180.0327n 2n 2n 176.5714n 357.1429n ]
-alter @vnb11[pulse] = [ 0.55 $&top 2180.0327n 2n 2n 176.5714n 357.1429n ]
-alter @vn12[pulse] = [ 0.55 $&top 2191.1934n 2n 2n 176.5714n 357.1429n ]
-alter @vnb12[pulse] = [ $&top 0.55 2191.1934n 2n 2n 176.5714n 357.1429n ]
-alter @vn13[pulse] = [ $&top 0.55 2202.3541n 2n 2n 176.5714n 357.1429n ]
-alter @vnb13[pulse] = [ 0.55 $&top 2202.3541n 2n 2n 176.5714n 357.1429n ]
-alter @vn14[pulse] = [ 0.55 $&top 2213.5148n 2n 2n 176.5714n 357.1429n ]
-alter @vnb14[pulse] = [ $&top 0.55 2213.5148n 2n 2n 176.5714n 357.1429n ]
-alter @vn15[pulse] = [ $&top 0.55 2224.6755n 2n 2n 176.5714n 357.1429n ]
-alter @vnb15[pulse] = [ 0.55 $&top 2224.6755n 2n 2n 176.5714n 357.1429n ]
-tran 0.5n 4496.8750n
-let code_errors = 0
-let guard_errors = 0
+let bottom = 1.375*top - 0.915
+alter @vn0[pulse] = [ $&bottom $&top 883.3898n 6n 6n 172.5714n 357.1429n ]
+alter @vnb0[pulse] = [ $&top $&bottom 883.3898n 6n 6n 172.5714n 357.1429n ]
+alter @vn1[pulse] = [ $&top $&bottom 894.5505n 6n 6n 172.5714n 357.1429n ]
+alter @vnb1[pulse] = [ $&bottom $&top 894.5505n 6n 6n 172.5714n 357.1429n ]
+alter @vn2[pulse] = [ $&bottom $&top 905.7112n 6n 6n 172.5714n 357.1429n ]
+alter @vnb2[pulse] = [ $&top $&bottom 905.7112n 6n 6n 172.5714n 357.1429n ]
+alter @vn3[pulse] = [ $&top $&bottom 916.8719n 6n 6n 172.5714n 357.1429n ]
+alter @vnb3[pulse] = [ $&bottom $&top 916.8719n 6n 6n 172.5714n 357.1429n ]
+alter @vn4[pulse] = [ $&bottom $&top 928.0327n 6n 6n 172.5714n 357.1429n ]
+alter @vnb4[pulse] = [ $&top $&bottom 928.0327n 6n 6n 172.5714n 357.1429n ]
+alter @vn5[pulse] = [ $&top $&bottom 939.1934n 6n 6n 172.5714n 357.1429n ]
+alter @vnb5[pulse] = [ $&bottom $&top 939.1934n 6n 6n 172.5714n 357.1429n ]
+alter @vn6[pulse] = [ $&bottom $&top 950.3541n 6n 6n 172.5714n 357.1429n ]
+alter @vnb6[pulse] = [ $&top $&bottom 950.3541n 6n 6n 172.5714n 357.1429n ]
+alter @vn7[pulse] = [ $&top $&bottom 961.5148n 6n 6n 172.5714n 357.1429n ]
+alter @vnb7[pulse] = [ $&bottom $&top 961.5148n 6n 6n 172.5714n 357.1429n ]
+alter @vn8[pulse] = [ $&bottom $&top 972.6755n 6n 6n 172.5714n 357.1429n ]
+alter @vnb8[pulse] = [ $&top $&bottom 972.6755n 6n 6n 172.5714n 357.1429n ]
+alter @vn9[pulse] = [ $&top $&bottom 983.8362n 6n 6n 172.5714n 357.1429n ]
+alter @vnb9[pulse] = [ $&bottom $&top 983.8362n 6n 6n 172.5714n 357.1429n ]
+alter @vn10[pulse] = [ $&bottom $&top 994.9969n 6n 6n 172.5714n 357.1429n ]
+alter @vnb10[pulse] = [ $&top $&bottom 994.9969n 6n 6n 172.5714n 357.1429n ]
+alter @vn11[pulse] = [ $&top $&bottom 1006.1577n 6n 6n 172.5714n 357.1429n ]
+alter @vnb11[pulse] = [ $&bottom $&top 1006.1577n 6n 6n 172.5714n 357.1429n ]
+alter @vn12[pulse] = [ $&bottom $&top 1017.3184n 6n 6n 172.5714n 357.1429n ]
+alter @vnb12[pulse] = [ $&top $&bottom 1017.3184n 6n 6n 172.5714n 357.1429n ]
+alter @vn13[pulse] = [ $&top $&bottom 1028.4791n 6n 6n 172.5714n 357.1429n ]
+alter @vnb13[pulse] = [ $&bottom $&top 1028.4791n 6n 6n 172.5714n 357.1429n ]
+alter @vn14[pulse] = [ $&bottom $&top 1039.6398n 6n 6n 172.5714n 357.1429n ]
+alter @vnb14[pulse] = [ $&top $&bottom 1039.6398n 6n 6n 172.5714n 357.1429n ]
+alter @vn15[pulse] = [ $&top $&bottom 1050.8005n 6n 6n 172.5714n 357.1429n ]
+alter @vnb15[pulse] = [ $&bottom $&top 1050.8005n 6n 6n 172.5714n 357.1429n ]
+tran 1n 2900n 0 5n
 let half = 0.5*v(vdd)
 let ones = (v(d0) gt half) + (v(d1) gt half) + (v(d2) gt half) + (v(d3) gt half) + (v(d4) gt half) + (v(d5) gt half) + (v(d6) gt half) + (v(d7) gt half) + (v(d8) gt half) + (v(d9) gt half) + (v(d10) gt half) + (v(d11) gt half) + (v(d12) gt half) + (v(d13) gt half) + (v(d14) gt half) + (v(d15) gt half)
-let forced = (v(xq.force_high) gt half) - (v(xq.force_low_n) lt half) + 1
-compose want values 8 8 8 8 8 8 11 14 99 16 16 16
-compose expect values 1 1 1 1 1 1 1 1 9 2 2 2
+let forced = (v(xq.force_high_n) lt half) - (v(xq.force_low) gt half) + 1
+let code_errors = 0
+let guard_errors = 0
+compose want values 8 8 8 11 14 99 16 16
+compose expect values 1 1 1 1 1 9 2 2
 let n = 0
-while n < 12
-  let t = 150.0000n + n*390.6250n
+while n < 8
+  let t = 150n + n*390.625n
   meas tran count find ones at=$&t
   meas tran level find forced at=$&t
   let w = want[n]
@@ -298,7 +312,7 @@ while n < 12
   end
   let n = n + 1
 end
-meas tran supply avg i(vdd) from=100.0000n to=4496.8750n
+meas tran supply avg i(vdd) from=100n to=2900n
 let current = -supply*1e6
 set code1 = "$&code_errors"
 set guard1 = "$&guard_errors"
@@ -313,5 +327,12 @@ echo "code_errors = $&code_errors"
 echo "guard_errors = $&guard_errors"
 echo "held_code = $&held_code"
 echo "idd_ua = $&idd_ua"
+rusage all
+
+* CPU TIME
+* ngspice strips the spaces around an equals sign and eats single backslashes
+* in a shell line, so printf writes the equals sign and newline as octal escapes.
+set pid = $$
+shell ps h -o cputimes -p $pid | xargs printf "cpu_s \\075 %s\\012"
 .endc
 .end

@@ -20,6 +20,7 @@ meas tran pvg_high max v(xdut.pvgp,xdut.pvgn) from=1.2402e-05 to=2.1875e-05
 meas tran pvg_low min v(xdut.pvgp,xdut.pvgn) from=1.2402e-05 to=2.1875e-05
 let pvg_swing_mv = 1e3*max(abs(pvg_high), abs(pvg_low))
 echo "pvg_swing_mv = $&pvg_swing_mv"
-rusage elapsed trantime traniter tranpoints
+rusage elapsed
+rusage trantime traniter tranpoints
 .endc
 .end

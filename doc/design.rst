@@ -41,13 +41,13 @@ R_bias = 2 R_in, I_u = vref/(32 R_in) and FS = 0.625 vref, and the clock period 
      - 33 pF
      - phase margin (see below)
    * - K_s
-     - 24.8 MHz/V (``ring`` bench, tt)
+     - 24.5 MHz/V (``ring`` bench, tt)
      - 33 MHz/V
      - phase margin (see below)
    * - f0
      - 3.05 MHz (``ring`` bench, tt)
      - 3 MHz
-     - frac(f0/fs) = 0.19, at least 136 kHz from a multiple of fs/8 at every corner
+     - frac(f0/fs) = 0.19, at least 134 kHz from a multiple of fs/8 at every corner
    * - I_u
      - 33.3 nA (``dac`` bench, tt)
      - 33 nA
@@ -81,6 +81,44 @@ the first edges after the release pair correctly in both phase detectors:
 * PFD2 compares P falling with N rising and forces all bits to 1 while P leads by more than
   half a turn.
 
+Transconductor
+--------------
+
+Each half of the transconductor is an 80 µm/4 µm NMOS in eight fingers whose gate is its PVG
+node and whose drain is its ring's low rail. Its source returns through its own rppd R_s
+(8.75 kΩ) to one shared node, so each half responds to its own PVG alone. A replica half with
+the same device and R_s has its gate on the vcm pin, which the bench drives at the 0.6 V input
+common mode. Its drain is loaded by a PMOS diode that sits near the running ring rail, because
+the input devices gain about 6 % of current per 100 mV of drain voltage. A quarter of the
+replica current is mirrored out of the ibias pin, into which the bias block sources 2 I_ref,
+and the ibias node drives the sink of the shared node until both currents are equal. The ibias
+pin is therefore a high-impedance node (0.45 V at tt) and must carry no other load.
+
+The halves run at 0.998 to 1.003 times the replica current over the corners, and the replica
+loop has 75.6° to 76.2° of phase margin at 1.2 to 1.4 MHz (``replica`` bench). Each half
+carries the replica current only while its PVG equals vcm, so the ``ring`` bench also moves the
+input common mode by ±20 mV against vcm. K_s stays within 22.5 to 26.7 MHz/V there, while f0
+moves by about 2.4 % per mV, from 2.57 to 3.53 MHz at tt.
+
+Slip guard
+----------
+
+The guard taps stage 8 of each ring. The first detector compares P rising with N rising and
+forces all bits to 0 while N leads. The second compares P rising with N falling (the rising
+complement of N) and forces all bits to 1 while P leads by more than half a turn. A catch latch
+per detector records any excursion within the clock period. When the forced level flips, or
+both catches are set, nothing is forced and both detectors are re-armed. After a re-arm, and
+after the reset, both detectors are held in reset until stage 12 of ring N rises, 1/8 turn
+after its tap.
+
+The loop calculation shows why the second detector must compare the rising edges of P and of
+the complement of N. With that pairing a release 1/8 turn after N's tap lies between the last
+edge that the detector saw and the next one that it must pair, at every lock from D = 1 to 15.
+With P falling against N rising, as in the first cut, the release mis-pairs for every lead
+below 3/8 turn and the guard forces in lock. The re-arm sweep over a whole clock at D = 1, 8
+and 15 gives no forced clock with the 1/8-turn release, against up to 36 with an immediate
+clear (``make loop``).
+
 Blocks
 ------
 
@@ -97,32 +135,61 @@ Blocks
      - R_in 300 kΩ, R_zf 2 × 12 kΩ, C_f 2 × 60 pF, transmission-gate reset
    * - transconductor
      - gm
-     - 5
-     - 4.2 µA per side from ibias, 80 µm/4 µm inputs in weak inversion, 2 R_s = 17.5 kΩ
+     - 8
+     - pseudo-differential halves of 80 µm/4 µm in eight fingers, R_s = 8.75 kΩ each, replica
+       half on vcm, replica loop margin 75.8° (``replica`` bench)
    * - rings
      - ring
      - 136 each
-     - f0 3.05 MHz, K_s 24.8 MHz/V, 8.5 µA for both rings and gm (``ring`` bench)
+     - f0 3.05 MHz, K_s 24.5 MHz/V, 13.7 µA for both rings, gm and replica plus ibias
+       (``ring`` bench)
    * - quantizer
      - saff, xorf, pfd, guard, rstsync
-     - 1062
-     - 32 StrongARM flip-flops, 16 forced XORs, slip guard, 14.9 µA (``quant`` bench)
+     - 958
+     - 32 StrongARM flip-flops with a ratioed output latch, 16 forced XORs, slip guard with
+       PMOS-input tap converters
    * - DAC
      - dacunit
-     - 10 each
-     - I_u 33.3 nA, full-scale balance −0.02 %, switch charge 0.014 fC (``dac`` bench)
+     - 22 each
+     - I_u 33.3 nA, full-scale balance −0.20 %, switch charge −0.014 and −0.004 fC, sources of
+       five and sinks of nine 10 µm segments (``dac`` bench)
    * - bias
      - bias
-     - 25
-     - phase margin 67.7°, settles in 2.7 µs, ibias 1.05 µA (``bias_loop``, ``startup``)
+     - 72
+     - phase margin 71.4°, I_ref and vbn settle in 7.0 µs, ibias 1.067 µA, every long device a
+       stack of 10 µm segments (``bias_loop``, ``startup``, ``dac``)
 
 The input-referred noise from .noise of the input network, the DAC units with their bias and
-the transconductor is 13.3 µVrms at tt and 13.7 µVrms at ss_cold, from 1 Hz to 5 kHz
-(``noise`` bench). R_in contributes 7.0 µVrms, the DAC units 9.7 µVrms and the transconductor
-5.7 µVrms. This is an estimate: ngspice has no periodic noise analysis, so the clocked parts
+the transconductor is 13.0 µVrms at tt and 13.4 µVrms at ss_cold, from 1 Hz to 5 kHz
+(``noise`` bench). R_in contributes 7.0 µVrms, the DAC units 9.9 µVrms and the transconductor
+4.6 µVrms. This is an estimate: ngspice has no periodic noise analysis, so the clocked parts
 are not in it, and ring frequency noise is not simulated.
 
-Interfaces differ from the plan in two places. The input network has a vdd pin for its
-transmission-gate reset switch. The quantizer has no db outputs and each DAC unit makes its
+Interfaces differ from the plan in three places. The channel and the core have a vcm pin for
+the transconductor replica, driven from the bench's 0.6 V input common mode. The input network
+has a vdd pin for its transmission-gate reset switch. The quantizer has no db outputs and each DAC unit makes its
 own complement, because ngspice 45 mishandles a subcircuit header of more than 99 ports on
 one line, which the flattened sign-off deck produces.
+
+Whole-loop diagnostics
+----------------------
+
+ngspice 45 with the kit's PSP 103.6 stops every whole-loop run a few clocks after the reset
+release, so the whole-loop rows have no figure yet (see the design failures note). ``make
+diag`` runs the same decks on a copy of the kit's MOS library that differs only in its
+gate-tunnelling switch. Its figures are diagnostics of the circuit's function. They are not
+simulations of the kit and never stand for a row.
+
+* First cut, dc at tt and +0.8 FS with the guard's forces tied inactive: 96 clocks completed,
+  codes 8, 10, 11, 11, 12, 12 after the release and a 64-clock mean error of +0.006 FS, with
+  the differential PVG between −1.8 and +7.1 mV. 70 CPU minutes.
+* First cut at ff_hot and −0.8 FS, 22 clocks with a supply source for every block: 276 µA in
+  all, 257 µA of it in the guard's tap converters.
+* First-cut quantizer, bias and DAC with the pseudo-differential transconductor, dc at tt and
+  +0.8 FS with the first-cut guard active: 96 clocks completed in 3547 CPU seconds (300 time
+  points a clock, 6.8 Newton iterations a point). The mean error was 0.52 FS, because that
+  guard forced falsely, and the supply power over the window read 106 µW.
+* Second cut (``make diag`` at tt): dc at −0.8, 0 and +0.8 FS stopped with 'timestep too
+  small' 1, 3 and 2 clocks after the release, also with gate tunnelling off. The codes up to
+  the stop followed the input (8, 10, 11, 12, 11 at +0.8 FS in an earlier build of the same
+  cut). The step and ramp decks were not run on the second cut.

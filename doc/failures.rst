@@ -171,3 +171,47 @@ Whole channel
   at tt only, because the quantizer bench alone draws 35 µA at ff_hot.
 
   Open: the whole-loop rows stay in the pending list until a run finishes.
+
+Second cut, whole channel
+-------------------------
+
+* **351 µW at ff_hot, 257 µW of it in the guard.** A diagnostic run of the first cut at ff_hot
+  and −0.8 FS, with a supply source for every block, drew 276 µA in all: 260 µA in the
+  quantizer, 257 µA of it in the guard, 10 µA in the core and 5.5 µA in the bias. The tap
+  converters of the guard sense ring stage 8 with NMOS inputs, and the ring's low rail sits at
+  0.87 V at ff_hot (0.55 V in the quantizer bench's stand-in phases), so both sides conducted
+  all the time. The second cut's converters are latches pulled up by PMOS inputs, which are
+  off at VDD, with pull-downs through an NMOS gated by the same tap.
+* **Whole-loop divergence, measures tried in the second cut.** Each was judged on the dc bench
+  at tt and +0.8 FS and, where it applies, on the twelve runs of the SAFF reproducer
+  (``make repro``: three clock phases, both input polarities, one and eight flip-flops). The
+  kit as installed stops in all twelve, and the copy with gate tunnelling off completes all
+  twelve.
+
+  1. Fast clock edges. A 100 ps pulse through 1 kΩ in place of the reproducer's slow edge
+     completes all twelve reproducer runs, also with an input that crosses the other input
+     slowly. The whole-loop benches already clock the channel that way, and the first cut
+     still stopped at 6.97 µs, 3.8 clocks after the release, so the slow edge is only the
+     reproducer's trigger.
+  2. Breakpoints at 0 to 1.6 ns after every rising clock edge, from a dummy PWL source, which
+     forces short steps while the SAFFs regenerate. The first cut then stopped at 8.06 µs
+     instead of 6.97 µs. The stop only moved.
+  3. The second cut itself, with the lean output latch, stacked bias and DAC devices and the
+     pseudo-differential transconductor. It stops at 7.59 µs with the kit, 3.9 clocks after
+     the release, and the step bench at ss_cold stops at 0.58 µs during the supply ramp. With
+     reltol = 1e-4 and gate tunnelling off it ran 20 clocks before it stopped.
+
+* **Second cut stops with gate tunnelling off.** Unlike the first cut, the second cut also
+  stops in the diagnostic runs, 1 to 3 clocks after the release, with 'timestep too small' and
+  no NaN under ``set ngdebug``. Swapping blocks back to the first cut, all at tt and +0.8 FS
+  with gate tunnelling off and the first-cut quantizer: new bias and DAC stopped at 7.42 µs,
+  new bias with the old DAC at 6.40 µs, old bias with the new DAC at 9.57 µs, and old bias and
+  DAC with the new transconductor completed 80 clocks. The series stacks of the bias block and
+  the DAC units bring the stop, and the bias nodes were still moving at the stop (in the run with
+  the new bias and the old DAC, vbn read 0.51 V and fell by about 38 mV/µs). Open: the next step is to hold the reset until the stacked bias has
+  settled (the ``startup`` bench gives 7.0 to 8.9 µs for vbn, against a release at 6.05 µs)
+  and to find the node whose Newton update fails.
+* **CPU.** The diagnostic run with the new transconductor and the first-cut quantizer, bias and
+  DAC took 3547 CPU seconds for the 96-clock dc deck at tt: 28,792 time points (300 a clock)
+  and 6.8 Newton iterations a point. That is twice the budget of 30 CPU minutes. The second-cut
+  quantizer has 958 MOS against 1062, and the stacks add 239 MOS.

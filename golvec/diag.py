@@ -16,7 +16,9 @@ from golvec.sim import ROOT, diagnostic_models, header, run_deck
 
 CORNERS = {"tt": ("tt", 27, 1.2), "ss_cold": ("ss", -10, 1.08), "ff_hot": ("ff", 70, 1.32)}
 RUNS = {"dc_n08": ("dc", {"vin_fs": -0.8}), "dc_0": ("dc", {"vin_fs": 0.0}),
-        "dc_p08": ("dc", {"vin_fs": 0.8}), "step": ("step", {}), "ramp": ("ramp", {})}
+        "dc_p08": ("dc", {"vin_fs": 0.8}), "step": ("step", {}), "ramp": ("ramp", {}),
+        "overload": ("overload", {})}
+DEFAULT = ("dc_n08", "dc_0", "dc_p08", "step", "ramp")
 
 
 def deck_for(bench, corner, models, params):
@@ -45,7 +47,7 @@ def run_one(name, corner, models, folder):
         figures.append(f"measure failed: {post.stderr.strip()}")
     log = (run_folder / "run.log").read_text()
     figures += [line.strip() for line in log.splitlines() if line.startswith("power_uw")
-                or line.startswith("pvg_swing_mv")]
+                or line.startswith("pvg_swing_mv") or line.startswith("pvg_peak_mv")]
     return name, figures
 
 
@@ -54,7 +56,10 @@ def main(argv):
     if "--corner" in argv:
         corner = argv[argv.index("--corner") + 1]
         argv = [arg for arg in argv if arg not in ("--corner", corner)]
-    names = argv[1:] or list(RUNS)
+    names = argv[1:] or list(DEFAULT)
+    unknown = [name for name in names if name not in RUNS]
+    if unknown:
+        raise SystemExit(f"unknown runs {unknown}, known: {list(RUNS)}")
     folder = ROOT / "build" / "diag"
     models = diagnostic_models(folder / "models")
     with ThreadPoolExecutor(max_workers=len(names)) as pool:

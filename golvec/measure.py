@@ -84,6 +84,15 @@ def ramp_inl(codes, inputs, window=32):
     return float(np.max(np.abs(code_means - (slope * input_means + offset))))
 
 
+def recovery_clocks(codes, level, band=0.05, window=16):
+    """Clocks until the running mean of the code stays within band of level."""
+    means = np.convolve(to_fs(codes), np.ones(window) / window, mode="valid")
+    bad = np.flatnonzero(np.abs(means - level) >= band)
+    if len(bad) and bad[-1] == len(means) - 1:
+        raise ValueError("the code never settles at the level")
+    return 0 if len(bad) == 0 else int(bad[-1]) + 1
+
+
 def period_inputs(trace, middle, full_scale=0.2):
     """Differential input in FS at the middle of each period."""
     t = trace["time"]
@@ -120,8 +129,8 @@ def env_float(name):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("dc", "step", "ramp"):
-        raise SystemExit("usage: python3 -m golvec.measure dc|step|ramp")
+    if len(argv) != 2 or argv[1] not in ("dc", "step", "ramp", "overload"):
+        raise SystemExit("usage: python3 -m golvec.measure dc|step|ramp|overload")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     trace = read_trace(os.path.join(folder, "trace.txt"))
     vdd = env_float("SIGNOFF_VDD")
@@ -140,6 +149,12 @@ def main(argv):
             raise ValueError(f"only {len(codes)} clocks in the ramp")
         inputs = period_inputs(trace, middle[:lead + ramp])
         print(f"inl_fs = {ramp_inl(used[lead:], inputs[lead:]):.5f}")
+    elif kind == "overload":
+        start, end = 8, 40
+        if len(codes) < end + 32:
+            raise ValueError(f"only {len(codes)} clocks in the overload run")
+        print(f"overload_code_mean_fs = {to_fs(codes[start + 8:end]).mean():.4f}")
+        print(f"recovery_clocks = {recovery_clocks(codes[end:], 0.5)}")
     print(f"clocks = {len(codes)}")
     log = os.path.join(folder, "run.log")
     print(f"sim_seconds = {sim_seconds(log):.1f}")

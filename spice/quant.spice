@@ -17,7 +17,7 @@ xcb2p clk_i clk_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS
 cclk clk_i vss 60f $ estimated wire load of the clock spine along 32 SAFFs
 
 * RESET
-xsync clk_i rst_n rst vdd vss rstsync
+xsync clk_i clk_n rst_n rst rst_b vdd vss rstsync
 
 * RING P SAMPLERS
 xsp0 php0 phpb0 clk_i qp0 qpb0 vdd vss saff
@@ -56,22 +56,24 @@ xsn14 phn14 phnb14 clk_i qn14 qnb14 vdd vss saff
 xsn15 phn15 phnb15 clk_i qn15 qnb15 vdd vss saff
 
 * OUTPUT GATES
-xx0 qp0 qpb0 qn0 qnb0 force_high force_low_n d0 db0 vdd vss xorf
-xx1 qp1 qpb1 qn1 qnb1 force_high force_low_n d1 db1 vdd vss xorf
-xx2 qp2 qpb2 qn2 qnb2 force_high force_low_n d2 db2 vdd vss xorf
-xx3 qp3 qpb3 qn3 qnb3 force_high force_low_n d3 db3 vdd vss xorf
-xx4 qp4 qpb4 qn4 qnb4 force_high force_low_n d4 db4 vdd vss xorf
-xx5 qp5 qpb5 qn5 qnb5 force_high force_low_n d5 db5 vdd vss xorf
-xx6 qp6 qpb6 qn6 qnb6 force_high force_low_n d6 db6 vdd vss xorf
-xx7 qp7 qpb7 qn7 qnb7 force_high force_low_n d7 db7 vdd vss xorf
-xx8 qp8 qpb8 qn8 qnb8 force_high force_low_n d8 db8 vdd vss xorf
-xx9 qp9 qpb9 qn9 qnb9 force_high force_low_n d9 db9 vdd vss xorf
-xx10 qp10 qpb10 qn10 qnb10 force_high force_low_n d10 db10 vdd vss xorf
-xx11 qp11 qpb11 qn11 qnb11 force_high force_low_n d11 db11 vdd vss xorf
-xx12 qp12 qpb12 qn12 qnb12 force_high force_low_n d12 db12 vdd vss xorf
-xx13 qp13 qpb13 qn13 qnb13 force_high force_low_n d13 db13 vdd vss xorf
-xx14 qp14 qpb14 qn14 qnb14 force_high force_low_n d14 db14 vdd vss xorf
-xx15 qp15 qpb15 qn15 qnb15 force_high force_low_n d15 db15 vdd vss xorf
+* The guard's forces are tied inactive at every gate until the guard passes its re-arm bench in
+* lock, because a guard that forces in lock is worse for every row than no guard.
+xx0 qp0 qpb0 qn0 qnb0 vss vdd d0 vdd vss xorf
+xx1 qp1 qpb1 qn1 qnb1 vss vdd d1 vdd vss xorf
+xx2 qp2 qpb2 qn2 qnb2 vss vdd d2 vdd vss xorf
+xx3 qp3 qpb3 qn3 qnb3 vss vdd d3 vdd vss xorf
+xx4 qp4 qpb4 qn4 qnb4 vss vdd d4 vdd vss xorf
+xx5 qp5 qpb5 qn5 qnb5 vss vdd d5 vdd vss xorf
+xx6 qp6 qpb6 qn6 qnb6 vss vdd d6 vdd vss xorf
+xx7 qp7 qpb7 qn7 qnb7 vss vdd d7 vdd vss xorf
+xx8 qp8 qpb8 qn8 qnb8 vss vdd d8 vdd vss xorf
+xx9 qp9 qpb9 qn9 qnb9 vss vdd d9 vdd vss xorf
+xx10 qp10 qpb10 qn10 qnb10 vss vdd d10 vdd vss xorf
+xx11 qp11 qpb11 qn11 qnb11 vss vdd d11 vdd vss xorf
+xx12 qp12 qpb12 qn12 qnb12 vss vdd d12 vdd vss xorf
+xx13 qp13 qpb13 qn13 qnb13 vss vdd d13 vdd vss xorf
+xx14 qp14 qpb14 qn14 qnb14 vss vdd d14 vdd vss xorf
+xx15 qp15 qpb15 qn15 qnb15 vss vdd d15 vdd vss xorf
 
 * OUTPUT WIRES
 cd0 d0 vss 5f $ estimated route to the DAC unit
@@ -92,10 +94,12 @@ cd14 d14 vss 5f $ estimated route to the DAC unit
 cd15 d15 vss 5f $ estimated route to the DAC unit
 
 * SLIP GUARD
-xguard clk_i rst php8 phpb8 phn8 phnb8 prise_n pfall_n nrise_n up1_n dn1_n reset1_n
-+ up2_n dn2_n reset2_n pfd_clear force_high force_low_n vdd vss guard
-xpfd1 prise_n nrise_n pfd_clear up1_n dn1_n reset1_n vdd vss pfd
-xpfd2 pfall_n nrise_n pfd_clear up2_n dn2_n reset2_n vdd vss pfd
-cfh force_high vss 20f $ estimated wire load along 16 xorf gates
-cfl force_low_n vss 20f $ estimated wire load along 16 xorf gates
+xguard clk_i clk_n rst rst_b php8 phpb8 php12 phpb12 phn8 phnb8 phn12 phnb12
++ p_rise p_rise_n n_rise n_rise_n n_fall n_fall_n hold up1 dn1_n reset1 up2_n dn2 reset2
++ force_low force_high_n vdd vss guard
+xpfd1 p_rise p_rise_n n_rise n_rise_n hold up1 up1_n dn1 dn1_n reset1 vdd vss pfd
+xpfd2 p_rise p_rise_n n_fall n_fall_n hold up2 up2_n dn2 dn2_n reset2 vdd vss pfd
+cfl force_low vss 20f $ estimated wire load along 16 xorf gates
+cfh force_high_n vss 20f $ estimated wire load along 16 xorf gates
+chold hold vss 5f $ estimated wire load to both detectors
 .ends quant

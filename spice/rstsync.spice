@@ -1,57 +1,61 @@
-.subckt rstsync clk rst_n rst vdd vss
+.subckt rstsync clk clk_n rst_n rst rst_b vdd vss
 * junction areas left unset so the PDK applies its own pre-layout estimate
-* rst_n clears both flip-flops at once through the NAND keepers, and rst is
-* released on the second rising clk edge after rst_n goes high.
+* rst follows a low rst_n at once and is released on the second rising clk edge
+* after rst_n goes high. A low rst_n also clears both flip-flops, so a short reset
+* right after power-up cannot release early from whatever state they woke in.
 
-* CLOCK PHASES
-xckn clk_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, eight TG gates
-xckp clk_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+* CLEAR
+xcl1 clear rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
+xcl2 clear rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 
-* FIRST STAGE
-xam0n vdd clk_b ama vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xam0p vdd clk ama vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xam1p amb ama vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
-xam1q amb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
-xam1n amb ama am1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ two in series
-xam1m am1 rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ two in series
-xam2n amc amb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum keeper
-xam2p amc amb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum keeper
-xam3n amc clk ama vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xam3p amc clk_b ama vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xas0n amb clk ase vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xas0p amb clk_b ase vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xas1n first ase vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-xas1p first ase vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-xas2p asf first vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum keeper
-xas2q asf rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum keeper
-xas2n asf first as2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ two in series
-xas2m as2 rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ two in series
-xas3n asf clk_b ase vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xas3p asf clk ase vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
+* FIRST FLIP-FLOP
+xam1 rst_n clk_n am1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
+xam2 rst_n clk am1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
+xam3 am2 am1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
+xam4 am2 am1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+xam5 am1 am2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak feedback
+xam6 am1 am2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak feedback
+xas1 am2 clk first_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
+xas2 am2 clk_n first_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
+xas3 first first_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
+xas4 as1 first_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ two in series
+xas7 first clear as1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ two in series
+xas8 first clear vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, clears first
+xas5 first_n first vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak feedback
+xas6 first_n first vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak feedback
 
-* SECOND STAGE
-xbm0n first clk_b bma vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xbm0p first clk bma vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xbm1p bmb bma vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
-xbm1q bmb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum
-xbm1n bmb bma bm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ two in series
-xbm1m bm1 rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ two in series
-xbm2n bmc bmb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum keeper
-xbm2p bmc bmb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum keeper
-xbm3n bmc clk bma vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xbm3p bmc clk_b bma vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xbs0n bmb clk bse vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xbs0p bmb clk_b bse vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xbs1n second bse vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
-xbs1p second bse vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-xbs2p bsf second vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum keeper
-xbs2q bsf rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum keeper
-xbs2n bsf second bs2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ two in series
-xbs2m bs2 rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ two in series
-xbs3n bsf clk_b bse vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
-xbs3p bsf clk bse vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
+* SECOND FLIP-FLOP
+xbm1 first clk_n bm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the first
+xbm2 first clk bm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as the first
+xbm3 bm2 bm1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the first
+xbm4 bm2 bm1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as the first
+xbm5 bm1 bm2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ as the first
+xbm6 bm1 bm2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ as the first
+xbs1 bm2 clk second_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the first
+xbs2 bm2 clk_n second_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as the first
+xbs3 second second_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the first
+xbs4 bs1 second_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as the first
+xbs7 second clear bs1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as the first
+xbs8 second clear vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the first
+xbs5 second_n second vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ as the first
+xbs6 second_n second vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ as the first
 
-* OUTPUT DRIVER
-xon rst second vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the PVG switch, both ring holds and the guard
-xop rst second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS
+* OUTPUT
+xon1 rst rst_n on1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ two in series, drives the PVG switch and both ring holds
+xon2 on1 second vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ two in series
+xop1 rst rst_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ asserts rst within a few ns of rst_n
+xop2 rst second vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matched to xop1
+xob1 rst_b rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, guard gates only
+xob2 rst_b rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
+
+* WIRE LOADS
+cw0 clear vss 2f $ estimated wire load
+cw1 am1 vss 2f $ estimated wire load
+cw2 am2 vss 2f $ estimated wire load
+cw3 first vss 2f $ estimated wire load
+cw4 first_n vss 2f $ estimated wire load
+cw5 bm1 vss 2f $ estimated wire load
+cw6 bm2 vss 2f $ estimated wire load
+cw7 second vss 2f $ estimated wire load
+cw8 second_n vss 2f $ estimated wire load
 .ends rstsync

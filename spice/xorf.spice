@@ -1,23 +1,22 @@
-.subckt xorf qp qpb qn qnb force_high force_low_n d db vdd vss
+.subckt xorf qp qpb qn qnb force_low force_high_n d vdd vss
 * junction areas left unset so the PDK applies its own pre-layout estimate
+* d is high when force_high_n is low, and otherwise when force_low is low and
+* the two samples differ. Every input drives gates only, so no latch node
+* shares charge with the output.
 
-* FORCED XOR, INVERTED
-* db is low when force_high is set, or when force_low_n is high and the
-* two sampled phases differ.
-xnf db force_high vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ single device to ground
-xnl db force_low_n pull vss sg13_lv_nmos w=0.45u l=0.13u ng=1 $ top of a three-device stack
-xna pull qp armp vss sg13_lv_nmos w=0.45u l=0.13u ng=1 $ three-device stack
-xnb armp qnb vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 $ three-device stack
-xnc pull qpb armn vss sg13_lv_nmos w=0.45u l=0.13u ng=1 $ three-device stack
-xnd armn qn vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 $ three-device stack
-xpf upper force_high vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ three-device stack, twice the NMOS for hole mobility
-xpl db force_low_n upper vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ two-device path
-xpa upper qp lower vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ three-device stack
-xpb upper qnb lower vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ parallel with xpa
-xpc lower qpb db vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ three-device stack
-xpd lower qn db vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 $ parallel with xpc
+* PULL-DOWN
+xnf foot force_high_n vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ shared foot of three branches
+xnl d force_low foot vss sg13_lv_nmos w=0.45u l=0.13u ng=1 $ two in series with the foot
+xna d qp armp vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ three in series
+xnb armp qn foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ three in series
+xnc d qpb armn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ three in series
+xnd armn qnb foot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ three in series
 
-* TRUE OUTPUT
-xdn d db vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives two DAC switch gates and the wire
-xdp d db vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS for equal edges
+* PULL-UP
+xpf d force_high_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ single device, forces d high
+xpl upper force_low vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ three in series, twice the NMOS for hole mobility
+xpa lower qp upper vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ three in series
+xpb lower qn upper vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ parallel with xpa
+xpc d qpb lower vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ three in series
+xpd d qnb lower vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ parallel with xpc
 .ends xorf

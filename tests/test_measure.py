@@ -116,3 +116,12 @@ def test_cpu_and_newton_figures(tmp_path):
         measure.cpu_seconds(log)
     with pytest.raises(ValueError):
         measure.newton_per_point(log)
+
+
+def test_recovery_clocks_known_answer():
+    # 0.5 FS is code 10.5, so alternate 10 and 11 after 20 clocks of 16
+    codes = [16] * 20 + [10, 11] * 30
+    assert measure.recovery_clocks(codes, 0.5) == 20
+    assert measure.recovery_clocks([10, 11] * 30, 0.5) == 0
+    with pytest.raises(ValueError):
+        measure.recovery_clocks([10, 11] * 30 + [16] * 20, 0.5)

@@ -26,29 +26,38 @@ design failures in doc/failures.rst.
 
 ## Results
 
-Every figure below is a schematic figure from the `signoff run` of `make test` in a clean
-clone, from the named bench (no layout exists yet). The whole-loop figures are not available yet: those runs stop
-early, and the rows stand in signoff/pending with the reason.
+Every figure below is a schematic figure (no layout exists yet) from `signoff sim` of the
+named bench at each corner on the netlists as committed, and the same benches run in every
+`signoff run`. The whole-loop rows have no figure: ngspice stops those runs a few clocks after
+the reset release, and the rows stand in signoff/pending with the reason (see the design
+failures note).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Input-referred noise, 1 Hz to 5 kHz (estimate from .noise) | ≤ 16 µVrms | 13.3 | 13.7 | not required | noise |
-| Bias start-up, settling after the supply ramp | ≤ 10 µs | 2.7 | 3.7 | 3.4 | startup |
-| Bias loop phase margin | ≥ 60° | 67.7 | 65.9 | 70.2 | bias_loop |
-| Ring f0 | distance from k·fs/8 ≥ 50 kHz | 3.05 MHz | 2.70 MHz | 3.37 MHz | ring |
-| K_s | 15 to 35 MHz/V | 24.8 | 26.1 | 23.3 | ring |
-| DAC full-scale balance | ±0.5 % | −0.02 % | −0.16 % | 0.35 % | dac |
-| Quantizer clocks with a wrong code or force | 0 | 0 | 0 | 3 (pending) | quant |
+| Input-referred noise, 1 Hz to 5 kHz (estimate from .noise) | ≤ 16 µVrms | 13.0 | 13.4 | not required | noise |
+| Bias start-up, settling of I_ref and vbn after the supply ramp | ≤ 10 µs | 7.0 | 7.4 | 8.9 | startup |
+| Bias loop phase margin | ≥ 60° | 71.4 | 69.6 | 73.5 | bias_loop |
+| Transconductor replica loop phase margin | ≥ 60° | 75.8 | 75.6 | 76.2 | replica |
+| Ring f0 | distance from k·fs/8 ≥ 50 kHz | 3.05 MHz | 2.74 MHz | 3.34 MHz | ring |
+| Distance of f0 from k·fs/8 | ≥ 50 kHz | 147 | 137 | 135 | ring |
+| K_s at the input common mode of 0.58, 0.60, 0.62 V | 15 to 35 MHz/V | 24.5, 24.5, 24.3 | 25.5, 25.7, 26.7 | 23.2, 23.0, 22.5 | ring |
+| DAC full-scale balance | ±0.5 % | −0.20 % | −0.32 % | +0.30 % | dac |
+| DAC switch charge per transition, off and on | ±0.13 fC | −0.014, −0.004 | −0.029, +0.016 | −0.002, −0.017 | dac |
+| Quantizer clocks with a wrong code | 0 | see below | | | quant |
 | Mean DC code error at −0.8, 0, +0.8 FS | ≤ 0.01 FS | pending | pending | pending | dc |
 | PVG swing for a full-scale step | ≤ 30 mV | pending | pending | pending | step |
 | Ramp INL of 32-clock means | ≤ 0.02 FS | pending | | | ramp |
-| Supply power | ≤ 200 µW | pending | | | dc |
+| Supply power | ≤ 200 µW | pending | pending | pending | dc |
 | SNDR, SFDR, DR, model agreement | | model not built | | | |
+
+The slip guard is built with the re-arm rule of the design note, but its forces are tied
+inactive in the channel until it passes its re-arm bench at every corner.
 
 The Python sampled-loop calculation (model figures, from `make loop`) gives 60.8° of phase
 margin at the nominal point and 54.1° over K_s ±40 % and R, C ±10 %, a full-scale step peak of
-16 to 18 mV at the PVG, recovery from a 1.5 FS overload within 21 clocks and beat locks from
-70 and 160 mV on C_f ending in a code range of 7 to 9.
+16 to 18 mV at the PVG and recovery from a 1.5 FS overload within 21 clocks. With the guard,
+beat locks started from fs/K_s and 2fs/K_s on C_f settle to the right code, which they do not
+without it, and a re-arm in lock at D = 1, 8 or 15 forces no clock at any instant.
 
 ## Use
 
@@ -71,9 +80,18 @@ While designing, one bench at one corner:
 
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
-`make test` took about 31 minutes on 8 cores in a clean clone (SIGNOFF OPEN). Most of it is
-the quantizer bench at three corners (about 17 minutes each) and the whole-loop runs, which at
-present stop early.
+`make test` also runs the SAFF divergence reproducer twelve times (tests/test_divergence.py)
+and fails the day that ngspice no longer stops in all of them, because the whole-loop rows
+stand pending on that fault.
 
-`make loop` prints the sampled-loop calculation (phase margin, step swing, overload and
-beat-lock recovery over K_s ±40 % and R, C ±10 %).
+Longer runs, whose results are recorded in doc/design.rst and doc/failures.rst:
+
+| Command | What it runs |
+|---|---|
+| `make loop` | sampled-loop calculation: phase margin, step swing, overload, beat locks and the re-arm sweep over K_s ±40 % and R, C ±10 % |
+| `make repro` | the twelve reproducer runs with the kit as installed and with gate tunnelling off |
+| `make diag` | the dc (three levels), step and ramp decks at `CORNER` (default tt) with gate tunnelling off, as diagnostics that never stand for a row |
+| `make overload` | the 1.5 FS overload deck, with gate tunnelling off |
+
+The copy of the kit's MOS library with gate tunnelling off is made in build/ from `$PDK_ROOT`
+at run time and differs from the kit only in swigate.
