@@ -201,6 +201,16 @@ Second cut, whole channel
      the release, and the step bench at ss_cold stops at 0.58 µs during the supply ramp. With
      reltol = 1e-4 and gate tunnelling off it ran 20 clocks before it stopped.
 
+* **Whole-loop stops in the clean-clone** ``make test`` **of the second cut.** Every whole-loop
+  run stopped with 'timestep too small': dc at tt at 7.40, 9.27 and 7.88 µs (+0.8, 0 and
+  −0.8 FS), at ss_cold at 0.578 µs during the supply ramp, at ff_hot at 9.57 µs (±0.8 FS) and
+  at 20.96 µs (0 FS, about 38 clocks after the release, the longest so far), step at 7.88,
+  0.578 and 8.01 µs, ramp at 8.40 µs.
+* **Guard silent at ss_cold.** In the ``quant`` bench with the forces active, the second-cut
+  guard forced correctly at tt and ff_hot and never forced at ss_cold (4 clocks wrong). In the
+  ``rearm`` bench at ss_cold the detectors are never released from their hold, and at tt and
+  ff_hot the bench's measure of the last detector edge before a release finds none, so every
+  run is void. The forces are tied inactive at the output gates until the guard passes.
 * **Second cut stops with gate tunnelling off.** Unlike the first cut, the second cut also
   stops in the diagnostic runs, 1 to 3 clocks after the release, with 'timestep too small' and
   no NaN under ``set ngdebug``. Swapping blocks back to the first cut, all at tt and +0.8 FS

@@ -43,15 +43,19 @@ failures note).
 | K_s at the input common mode of 0.58, 0.60, 0.62 V | 15 to 35 MHz/V | 24.5, 24.5, 24.3 | 25.5, 25.7, 26.7 | 23.2, 23.0, 22.5 | ring |
 | DAC full-scale balance | ±0.5 % | −0.20 % | −0.32 % | +0.30 % | dac |
 | DAC switch charge per transition, off and on | ±0.13 fC | −0.014, −0.004 | −0.029, +0.016 | −0.002, −0.017 | dac |
-| Quantizer clocks with a wrong code | 0 | see below | | | quant |
+| Quantizer clocks with a wrong code, forces tied inactive | 0 | 4 | 4 | 4 | quant |
+| Clocks where the guard's own outputs force wrongly | 0 | 0 | 4 | 0 | quant |
 | Mean DC code error at −0.8, 0, +0.8 FS | ≤ 0.01 FS | pending | pending | pending | dc |
 | PVG swing for a full-scale step | ≤ 30 mV | pending | pending | pending | step |
 | Ramp INL of 32-clock means | ≤ 0.02 FS | pending | | | ramp |
 | Supply power | ≤ 200 µW | pending | pending | pending | dc |
 | SNDR, SFDR, DR, model agreement | | model not built | | | |
 
-The slip guard is built with the re-arm rule of the design note, but its forces are tied
-inactive in the channel until it passes its re-arm bench at every corner.
+The quantizer figures come from the `make test` run of the committed netlists in a clean clone.
+The four wrong codes are the clocks in which the bench expects the guard to force. The slip
+guard is built with the re-arm rule of the design note, but its forces are tied inactive in the
+channel until it passes its re-arm bench at every corner, and at ss_cold it does not force at
+all yet.
 
 The Python sampled-loop calculation (model figures, from `make loop`) gives 60.8° of phase
 margin at the nominal point and 54.1° over K_s ±40 % and R, C ±10 %, a full-scale step peak of
@@ -80,7 +84,10 @@ While designing, one bench at one corner:
 
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
-`make test` also runs the SAFF divergence reproducer twelve times (tests/test_divergence.py)
+`make test` took about 42 minutes on 8 cores in a clean clone (SIGNOFF OPEN), above the aim of
+30 minutes. The quantizer and re-arm benches take 8 to 15 CPU minutes a corner, and the dc run
+at ff_hot and zero input ran 38 clocks before it stopped. `make test` also runs the SAFF
+divergence reproducer twelve times (tests/test_divergence.py)
 and fails the day that ngspice no longer stops in all of them, because the whole-loop rows
 stand pending on that fault.
 
