@@ -33,16 +33,19 @@ loop: deps
 # repro runs the SAFF divergence reproducer twelve times with the kit as installed and
 # with gate tunnelling off. diag runs the whole-loop decks with gate tunnelling off,
 # which gives diagnostics of the circuit's function that never stand for a row.
+# CSHUNT=1e-15 adds that capacitance from every node to ground in those decks.
 CORNER ?= tt
+CSHUNT ?=
+DIAG_FLAGS = --corner $(CORNER) $(if $(CSHUNT),--cshunt $(CSHUNT))
 repro: deps
 	$(PYTHON) -m golvec.repro
 	$(PYTHON) -m golvec.repro --diagnostic
 
 diag: deps
-	$(PYTHON) -m golvec.diag --corner $(CORNER)
+	$(PYTHON) -m golvec.diag $(DIAG_FLAGS)
 
 overload: deps
-	$(PYTHON) -m golvec.diag overload --corner $(CORNER)
+	$(PYTHON) -m golvec.diag overload $(DIAG_FLAGS)
 
 clean:
 	rm -rf build spec

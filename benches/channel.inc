@@ -15,7 +15,9 @@ rvcm vcm_source vcm 10k
 vclk clk_source 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk})
 rclk clk_source clk 1k
 
-* RESET, released on the falling clock edge after 14 clocks, once the bias has settled
+* RESET, released on the falling clock edge after 14 clocks. The bias settles within 7.0 to
+* 8.9 us of the supply ramp (startup bench), so it has settled when the measured window opens,
+* 16 clocks after the release (12.3 us).
 vrst rst_source 0 pwl(0 0 {14*tclk} 0 {14*tclk + 100p} {vdd})
 rrst rst_source rst_n 1k
 

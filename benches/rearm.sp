@@ -233,12 +233,15 @@ end
 meas tran left find pending at=1715n
 let forced_clocks = forced_clocks + (left gt 0.5)
 
-* release against the nearest detector input edge on either side
+* release against the nearest detector input edge on either side, taking the
+* first edge of each tap from 250 ns before the release, less than the 297 ns turn of the stand-in rings,
+* so the window holds at most one rising edge of each tap
 meas tran release when v(xq.hold)=half fall=1
+let earlier = release - 250n
 foreach tap p_rise n_rise n_fall
-  meas tran before when v(xq.$tap)=half rise=last to=$&release
+  meas tran before when v(xq.$tap)=half rise=1 from=$&earlier
   meas tran after when v(xq.$tap)=half rise=1 from=$&release
-  let release_to_edge = min(min(release_to_edge, release - before), after - release)
+  let release_to_edge = min(min(release_to_edge, abs(release - before)), after - release)
 end
 
 * P LEADS BY 8 STAGES
@@ -322,12 +325,15 @@ end
 meas tran left find pending at=1715n
 let forced_clocks = forced_clocks + (left gt 0.5)
 
-* release against the nearest detector input edge on either side
+* release against the nearest detector input edge on either side, taking the
+* first edge of each tap from 250 ns before the release, less than the 297 ns turn of the stand-in rings,
+* so the window holds at most one rising edge of each tap
 meas tran release when v(xq.hold)=half fall=1
+let earlier = release - 250n
 foreach tap p_rise n_rise n_fall
-  meas tran before when v(xq.$tap)=half rise=last to=$&release
+  meas tran before when v(xq.$tap)=half rise=1 from=$&earlier
   meas tran after when v(xq.$tap)=half rise=1 from=$&release
-  let release_to_edge = min(min(release_to_edge, release - before), after - release)
+  let release_to_edge = min(min(release_to_edge, abs(release - before)), after - release)
 end
 
 * P LEADS BY 15 STAGES
@@ -411,12 +417,15 @@ end
 meas tran left find pending at=1715n
 let forced_clocks = forced_clocks + (left gt 0.5)
 
-* release against the nearest detector input edge on either side
+* release against the nearest detector input edge on either side, taking the
+* first edge of each tap from 250 ns before the release, less than the 297 ns turn of the stand-in rings,
+* so the window holds at most one rising edge of each tap
 meas tran release when v(xq.hold)=half fall=1
+let earlier = release - 250n
 foreach tap p_rise n_rise n_fall
-  meas tran before when v(xq.$tap)=half rise=last to=$&release
+  meas tran before when v(xq.$tap)=half rise=1 from=$&earlier
   meas tran after when v(xq.$tap)=half rise=1 from=$&release
-  let release_to_edge = min(min(release_to_edge, release - before), after - release)
+  let release_to_edge = min(min(release_to_edge, abs(release - before)), after - release)
 end
 
 * FIGURES

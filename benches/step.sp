@@ -16,8 +16,10 @@ run
 meas tran vdd_top find v(vdd) at=2u
 let code = (v(d0)+v(d1)+v(d2)+v(d3)+v(d4)+v(d5)+v(d6)+v(d7)+v(d8)+v(d9)+v(d10)+v(d11)+v(d12)+v(d13)+v(d14)+v(d15))/vdd_top
 wrdata trace.txt v(clk) v(xdut.rst) code v(vinp) v(vinn) v(xdut.pvgp) v(xdut.pvgn)
-meas tran pvg_high max v(xdut.pvgp,xdut.pvgn) from=1.2402e-05 to=2.1875e-05
-meas tran pvg_low min v(xdut.pvgp,xdut.pvgn) from=1.2402e-05 to=2.1875e-05
+* meas cannot take v(a,b) of saved node vectors, so the difference is a vector of its own
+let pvg_diff = v(xdut.pvgp) - v(xdut.pvgn)
+meas tran pvg_high max pvg_diff from=1.2402e-05 to=2.1875e-05
+meas tran pvg_low min pvg_diff from=1.2402e-05 to=2.1875e-05
 let pvg_swing_mv = 1e3*max(abs(pvg_high), abs(pvg_low))
 echo "pvg_swing_mv = $&pvg_swing_mv"
 rusage elapsed

@@ -119,6 +119,21 @@ below 3/8 turn and the guard forces in lock. The re-arm sweep over a whole clock
 and 15 gives no forced clock with the 1/8-turn release, against up to 36 with an immediate
 clear (``make loop``).
 
+Each tap reaches the detectors through a converter with PMOS inputs, because the ring's low
+rail never turns an NMOS off: the tap and its complement each drive a PMOS, off while its phase
+is at VDD, into one side of an NMOS mirror, and the mirror output drives a pair of inverters.
+A converter so draws about 1.2 µA at tt, from whichever phase is low. The
+mirror devices are 2 µm long, against the drain-voltage dependence of a short mirror at
+ss_cold. Stage 12 of ring N has its own converter for the hold release, and ring P's stage 12
+carries the same gate load. The flip-flops of the guard and of the reset synchronizer have
+keepers of 1.5 µm length. With its forces connected, the ``quant`` bench gave no wrong code
+and no wrong force, and the ``rearm`` bench no forced clock at leads of 1, 8 and 15 stages, with
+36.8, 37.1 and 37.2 ns between the release and the nearest detector edge at tt, ss_cold and
+ff_hot (``signoff sim`` of each bench). In the whole loop, in a diagnostic run with gate
+tunnelling off, the guard still forced in lock, three times in the first 16 clocks at 0 FS.
+Its forces are therefore tied inactive at the output gates, and the guard stands in the pending
+list.
+
 Blocks
 ------
 
@@ -145,9 +160,9 @@ Blocks
        (``ring`` bench)
    * - quantizer
      - saff, xorf, pfd, guard, rstsync
-     - 958
-     - 32 StrongARM flip-flops with a ratioed output latch, 16 forced XORs, slip guard with
-       PMOS-input tap converters
+     - 1068
+     - 32 StrongARM flip-flops with side and tail precharge and a ratioed output latch, 16
+       forced XORs, slip guard with PMOS-input tap converters (``quant``, ``rearm``)
    * - DAC
      - dacunit
      - 22 each
@@ -193,3 +208,13 @@ simulations of the kit and never stand for a row.
   small' 1, 3 and 2 clocks after the release, also with gate tunnelling off. The codes up to
   the stop followed the input (8, 10, 11, 12, 11 at +0.8 FS in an earlier build of the same
   cut). The step and ramp decks were not run on the second cut.
+* Channel with the SAFF precharge and the guard fixes, with its forces connected (``make diag
+  CSHUNT=1e-15`` at tt, that is with 1 fF more from every node to ground): the 96-clock dc
+  decks completed, with mean code errors of 0.47, 0.038 and 0.54 FS at −0.8, 0 and +0.8 FS,
+  because the guard forced a code of 0 or 16 in 8, 7 and 14 of the 64 clocks. Supply power
+  30.3, 30.4 and 30.0 µW; 4708, 4798 and 4800 CPU s. The step deck completed: the
+  differential PVG peaked at +23.3 mV (−2.9 mV the other way) after the step, and the codes
+  settled at 13 and 14 for +FS, in 2582 CPU s. The ramp deck stopped at 25.5 µs. A 48-clock
+  dc deck at 0 FS saved the guard's outputs: it forced in clocks 1, 4 and 15 after the
+  release while in lock at D = 8, and with the forces tied the same deck gave 8 in 28 of the 32
+  clocks and 7 or 9 in the others.

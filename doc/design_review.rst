@@ -185,7 +185,9 @@ separate reading of the plan against the specification.
      - As R12 and R15. The loop calculation sweeps the re-arm instant over a clock at D = 1, 8
        and 15 and finds no forced clock with the 1/8-turn release, against up to 36 with an
        immediate clear.
-     - ``tests/test_loop.py``, ``make loop``, ``rearm`` bench
+     - ``tests/test_loop.py``, ``make loop``, ``rearm`` bench (no forced clock at tt, ss_cold
+       and ff_hot). In a whole-loop diagnostic run the guard still forced in lock, so its
+       forces stay tied inactive (see the design failures).
    * - C3
      - A current source below each R_s fixes the drain current, so K_s is near zero, while one
        shared tail source makes the pair fully differential.

@@ -210,7 +210,17 @@ Second cut, whole channel
   guard forced correctly at tt and ff_hot and never forced at ss_cold (4 clocks wrong). In the
   ``rearm`` bench at ss_cold the detectors are never released from their hold, and at tt and
   ff_hot the bench's measure of the last detector edge before a release finds none, so every
-  run is void. The forces are tied inactive at the output gates until the guard passes.
+  run is void. The forces were tied inactive at the output gates until the guard passed.
+  Fixed together: the mirror devices of the tap converters were lengthened from 0.5 to 2 µm
+  and their bleed PMOS halved, with 10 fF on each mirror diode; the weak keeper NMOS of every
+  flip-flop in the guard and the reset synchronizer was lengthened from 0.5 to 1.5 µm; the
+  SAFF got precharge devices on its side and tail nodes; and the ``rearm`` bench takes the
+  first tap edge from 250 ns before the release, less than one turn of its stand-in rings,
+  where its measure of the last edge before the release had found none. The share of each
+  change in the fix was not isolated. With the forces connected, the ``quant`` bench gives no
+  wrong code and no wrong force at tt, ss_cold and ff_hot, and the ``rearm`` bench no forced
+  clock at any of the three leads, with 36.8, 37.1 and 37.2 ns between release and the
+  nearest detector edge (``signoff sim`` of each bench at each corner).
 * **Second cut stops with gate tunnelling off.** Unlike the first cut, the second cut also
   stops in the diagnostic runs, 1 to 3 clocks after the release, with 'timestep too small' and
   no NaN under ``set ngdebug``. Swapping blocks back to the first cut, all at tt and +0.8 FS
@@ -225,3 +235,67 @@ Second cut, whole channel
   DAC took 3547 CPU seconds for the 96-clock dc deck at tt: 28,792 time points (300 a clock)
   and 6.8 Newton iterations a point. That is twice the budget of 30 CPU minutes. The second-cut
   quantizer has 958 MOS against 1062, and the stacks add 239 MOS.
+
+Whole channel with the guard connected
+--------------------------------------
+
+* **Stop during the held reset, gate tunnelling off.** To test whether the unsettled bias
+  brings the stop, a diagnostic dc run at tt and +0.8 FS released the reset after 26 clocks
+  instead of 14. It stopped at 9.57 µs, a rising clock edge 2 clocks before that release,
+  with vbn still falling (0.451 V). So the stop needs neither a running loop nor a release.
+  The same deck held in reset for 40 clocks, with the SAFF precharge below, completed.
+* **Operating point.** With the second cut, the operating point with rst_n low and the clock
+  low converges at tt and ss_cold after dynamic gmin stepping, but lands in a state with every
+  output at 1.125 V at tt and 395 µA of supply current, which is latches left half way, and
+  fails at ff_hot after gmin and source stepping. The benches keep the supply ramp.
+* **Whole-loop divergence, measures tried on the channel with the guard connected.** The
+  numbering continues the list of the second cut.
+
+  4. Precharge of the SAFF side and tail nodes, which the earlier cuts left weakly driven, a
+     threshold or more below VDD, while the clock is low. The reproducer's frozen first-cut SAFF with the three precharge devices
+     added completed 7 of 12 runs with the kit (stops at 8.8 to 21.5 µs, each at the clock
+     buffer node); frozen as it is, it stops in all 12. In the channel, the reset-held
+     diagnostic deck above completed. With the kit, the ``dc`` bench at tt still stopped at
+     6.62, 8.40 and 8.40 µs (−0.8, 0, +0.8 FS) with the forces tied, and at 6.24, 6.41 and
+     6.25 µs with the forces connected, 0.2 to 0.4 µs after the release (``signoff sim``).
+     The diagnostic runs after a release still stopped: 8.40 and 9.57 µs at −0.8 and 0 FS
+     with the forces tied, 9.57 µs at +0.8 FS with them connected.
+  5. cshunt = 1 fF, a capacitor from every node to ground, dc at tt and 0 FS. With the kit it
+     stopped at 9.23 µs.
+  6. Trapezoidal integration in place of gear, diagnostic run at tt and 0 FS: stopped at
+     7.30 µs.
+
+  Two diagnostic runs at tt and 0 FS narrow the cause. With the four bias lines held by ideal
+  sources at their settled values, the run still stopped at 7.18 µs, so the bias block is not
+  needed for the stop. With cshunt = 1 fF and gate tunnelling off, the 24-clock deck completed
+  in 650 CPU s with the stacked DAC units (5.2 Newton iterations a point) and in 455 CPU s with
+  the first-cut single-device units (4.7), which lie outside the kit's fitted range and stay
+  out of the design.
+* **Guard forces in lock in the whole loop.** With the forces connected, a 48-clock diagnostic
+  dc run at tt and 0 FS (gate tunnelling off, 1 fF from every node to ground) gave the codes
+  8, 0, 12, 9, 0, 14, 12, 9, 9, 8, 8, 8, 8, 7, 8, 16, 2, 3, 5, 8 after the release. The
+  saved guard outputs show force_low in clocks 1 and 4 and force_high in clock 15, with the
+  loop in lock at D = 8. The same run with the forces tied gave 8 in every clock but four
+  (7, 9, 9, 7 from clock 18 on). The 96-clock runs with the forces connected had mean code
+  errors of 0.038, 0.54 and 0.47 FS at 0, +0.8 and −0.8 FS, with a code of 0 or 16 in 7, 14
+  and 8 clocks of the 64-clock window. The ``rearm`` bench, whose stand-in ring phases have 8 ns edges and the
+  right low rail, does not show it, so the cause lies in what the real rings add (slower tap
+  edges, jitter, the complement crossing) and is not found yet. The forces are tied inactive
+  again and the guard stands in the pending list.
+* **CPU, still twice to three times the budget.** The 96-clock dc deck at tt with gate
+  tunnelling off and 1 fF from every node to ground took 4798, 4800 and 4708 CPU s at 0, +0.8
+  and −0.8 FS (guard connected), against the budget of 1800 s. Held in reset the channel
+  costs about 11 CPU s a clock (40 clocks in 426 s); running, about 50 s a clock. Attempts,
+  each on the 24-clock deck at 0 FS (14 held, 10 running) unless named:
+
+  1. The lean quantizer of the second cut (958 MOS against 1062). The SAFF precharge brings
+     it back to 1068, and the channel has 1776 MOS.
+  2. 1 fF from every node to ground: about 5.2 Newton iterations a point, against 9.5 to 11
+     in the runs without it up to their stops.
+  3. KLU in place of the default sparse solver: 508 CPU s against 650 s, but only 835 against
+     885 CPU s for the ``quant`` bench at tt, so it is not adopted yet.
+
+  The single-device DAC units of the first cut would save another 30 % (455 CPU s), but they lie
+  outside the kit's fitted range. What is left is the ring transitions (about 270 time points a
+  running clock) and 27 ms an iteration for 1776 PSP devices; f0 is the remaining lever.
+

@@ -1,9 +1,11 @@
 """Whole-loop diagnostic runs with gate tunnelling switched off.
 
-Run as `python3 -m golvec.diag [dc_n08 dc_0 dc_p08 step ramp] [--corner tt]`.
-The decks are the sign-off decks, run by ngspice directly on a copy of the
-kit's low-voltage MOS library that differs only in swigate. The figures are
-diagnostics of the circuit's function and never stand for a row.
+Run as `python3 -m golvec.diag [dc_n08 dc_0 dc_p08 step ramp] [--corner tt]
+[--cshunt FARAD]`. The decks are the sign-off decks, run by ngspice directly on
+a copy of the kit's low-voltage MOS library that differs only in swigate. With
+--cshunt the deck also gets ngspice's cshunt option, a capacitor of that value
+from every node to ground, which the sign-off decks do not have. The figures
+are diagnostics of the circuit's function and never stand for a row.
 """
 
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +23,7 @@ RUNS = {"dc_n08": ("dc", {"vin_fs": -0.8}), "dc_0": ("dc", {"vin_fs": 0.0}),
 DEFAULT = ("dc_n08", "dc_0", "dc_p08", "step", "ramp")
 
 
-def deck_for(bench, corner, models, params):
+def deck_for(bench, corner, models, params, cshunt=None):
     process, temp, vdd = CORNERS[corner]
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = []
@@ -31,13 +33,17 @@ def deck_for(bench, corner, models, params):
             line = f".include {ROOT / parts[1]}"
         body.append(line)
     head = header(process, models=models, temp=temp, vdd=vdd, params=params)
-    return "\n".join([lines[0] + " (diagnostic, gate tunnelling off)", head.rstrip()] + body) + "\n"
+    title = lines[0] + " (diagnostic, gate tunnelling off)"
+    if cshunt is not None:
+        head += f".option cshunt={cshunt:g}\n"
+        title = lines[0] + f" (diagnostic, gate tunnelling off, cshunt {cshunt:g} F)"
+    return "\n".join([title, head.rstrip()] + body) + "\n"
 
 
-def run_one(name, corner, models, folder):
+def run_one(name, corner, models, folder, cshunt=None):
     bench, params = RUNS[name]
     run_folder = folder / corner / name
-    run_deck(deck_for(bench, corner, models, params), run_folder)
+    run_deck(deck_for(bench, corner, models, params, cshunt), run_folder)
     env = dict(os.environ, SIGNOFF_DIR=str(run_folder), SIGNOFF_VDD=str(CORNERS[corner][2]))
     env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
     post = subprocess.run([sys.executable, "-m", "golvec.measure", bench], cwd=ROOT, env=env,
@@ -52,19 +58,24 @@ def run_one(name, corner, models, folder):
 
 
 def main(argv):
-    corner = "tt"
+    corner, cshunt = "tt", None
     if "--corner" in argv:
         corner = argv[argv.index("--corner") + 1]
         argv = [arg for arg in argv if arg not in ("--corner", corner)]
+    if "--cshunt" in argv:
+        value = argv[argv.index("--cshunt") + 1]
+        cshunt = float(value)
+        argv = [arg for arg in argv if arg not in ("--cshunt", value)]
     names = argv[1:] or list(DEFAULT)
     unknown = [name for name in names if name not in RUNS]
     if unknown:
         raise SystemExit(f"unknown runs {unknown}, known: {list(RUNS)}")
-    folder = ROOT / "build" / "diag"
+    folder = ROOT / "build" / ("diag" if cshunt is None else "diag_cshunt")
     models = diagnostic_models(folder / "models")
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
-        results = list(pool.map(lambda name: run_one(name, corner, models, folder), names))
-    print(f"diagnostic runs at {corner}, gate tunnelling off, not for any row")
+        results = list(pool.map(lambda name: run_one(name, corner, models, folder, cshunt), names))
+    extra = "" if cshunt is None else f", cshunt {cshunt:g} F"
+    print(f"diagnostic runs at {corner}, gate tunnelling off{extra}, not for any row")
     for name, figures in results:
         for figure in figures:
             print(f"{name}: {figure}")

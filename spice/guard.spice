@@ -15,9 +15,9 @@
 * its rising complement arms and sets the detector in one go.
 xpc1 pdio php8 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ 1.2 uA at tt from 0.47 V of drive, half a SAFF input load
 xpc2 pmid phpb8 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matched to xpc1
-xpc3 pdio pdio vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ mirror diode
-xpc4 pmid pdio vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ one to one with xpc3
-xpc11 pdio phpb8 vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 $ a third of xpc2, keeps the diode in moderate inversion
+xpc3 pdio pdio vss vss sg13_lv_nmos w=0.3u l=2u ng=1 $ mirror diode, long against drain-induced gain at ss_cold
+xpc4 pmid pdio vss vss sg13_lv_nmos w=0.3u l=2u ng=1 $ one to one with xpc3
+xpc11 pdio phpb8 vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 $ a sixth of xpc2, keeps the diode conducting
 xpc5 p_fall pmid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 xpc6 p_fall pmid vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 xpc7 p_rise p_fall vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
@@ -27,9 +27,9 @@ xpc10 p_rise_n p_rise vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak, so p_rise
 
 xnc1 ndio phn8 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matched to the P tap
 xnc2 nmid phnb8 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matched
-xnc3 ndio ndio vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ matched
-xnc4 nmid ndio vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ matched
-xnc13 ndio phnb8 vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 $ matched to xpc11
+xnc3 ndio ndio vss vss sg13_lv_nmos w=0.3u l=2u ng=1 $ matched
+xnc4 nmid ndio vss vss sg13_lv_nmos w=0.3u l=2u ng=1 $ matched
+xnc13 ndio phnb8 vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 $ matched to xpc11
 xnc5 n_fall nmid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ matched
 xnc6 n_fall nmid vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ matched
 xnc7 n_rise n_fall vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ matched
@@ -41,9 +41,9 @@ xnc12 n_fall_n n_fall vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ matched to xpc1
 
 xqc1 qdio phn12 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matched to the stage 8 taps
 xqc2 qmid phnb12 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matched
-xqc3 qdio qdio vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ matched
-xqc4 qmid qdio vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ matched
-xqc9 qdio phnb12 vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1 $ matched to xpc11
+xqc3 qdio qdio vss vss sg13_lv_nmos w=0.3u l=2u ng=1 $ matched
+xqc4 qmid qdio vss vss sg13_lv_nmos w=0.3u l=2u ng=1 $ matched
+xqc9 qdio phnb12 vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 $ matched to xpc11
 xqc5 n12_b qmid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 xqc6 n12_b qmid vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
 xqc7 n12 n12_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
@@ -54,24 +54,28 @@ xqc11 n12_n n12 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ matched to xpc10
 * Ring P carries the same load on stage 12, so both rings run alike.
 xqd1 vdd php12 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ gate load of xqc1
 xqd2 vdd phpb12 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ gate load of xqc2
+xqd3 vdd phpb12 vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1 $ gate load of xqc9
 
 cpt1 pmid vss 2f $ estimated wire load
 cnt1 nmid vss 2f $ estimated wire load
 cqt1 qmid vss 2f $ estimated wire load
 cqt4 request_n vss 2f $ estimated wire load
 
-* DETECTOR INPUT LOADS
-* Each converter output carries about 10 fF. With only the wire load, ngspice's
+* CONVERTER LOADS
+* Each mirror diode and each converter output carries about 10 fF. With only the wire load, ngspice's
 * Newton iterates swung these nets from rail to rail while an inverter was in
 * transition, and detector latches downstream settled in the wrong state (seen
 * at ff_hot). The load keeps each iterate near the last solution.
+xcp0 pdio vss cap_cmim w=2.6u l=2.6u $ 10 fF
 xcp1 p_fall vss cap_cmim w=2.6u l=2.6u $ 10 fF
 xcp2 p_rise vss cap_cmim w=2.6u l=2.6u $ 10 fF, both detectors
 xcp3 p_rise_n vss cap_cmim w=2.6u l=2.6u $ 10 fF, both detectors
+xcn0 ndio vss cap_cmim w=2.6u l=2.6u $ 10 fF
 xcn1 n_fall vss cap_cmim w=2.6u l=2.6u $ 10 fF
 xcn2 n_rise vss cap_cmim w=2.6u l=2.6u $ 10 fF
 xcn3 n_rise_n vss cap_cmim w=2.6u l=2.6u $ 10 fF
 xcn4 n_fall_n vss cap_cmim w=2.6u l=2.6u $ 10 fF
+xcq0 qdio vss cap_cmim w=2.6u l=2.6u $ 10 fF
 xcq1 n12_b vss cap_cmim w=2.6u l=2.6u $ 10 fF
 xcq2 n12 vss cap_cmim w=2.6u l=2.6u $ 10 fF
 xcq3 n12_n vss cap_cmim w=2.6u l=2.6u $ 10 fF
@@ -158,26 +162,26 @@ xlm1 low_next clk_n lm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmiss
 xlm2 low_next clk lm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
 xlm3 lm2 lm1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 xlm4 lm2 lm1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-xlm5 lm1 lm2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak feedback
+xlm5 lm1 lm2 vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback
 xlm6 lm1 lm2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak feedback
 xls1 lm2 clk low_q_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
 xls2 lm2 clk_n low_q_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
 xls3 low_q low_q_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 xls4 low_q low_q_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-xls5 low_q_n low_q vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak feedback
+xls5 low_q_n low_q vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback
 xls6 low_q_n low_q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak feedback
 
 xhm1 high_next clk_n hm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the low flip-flop
 xhm2 high_next clk hm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as the low flip-flop
 xhm3 hm2 hm1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the low flip-flop
 xhm4 hm2 hm1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as the low flip-flop
-xhm5 hm1 hm2 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ as the low flip-flop
+xhm5 hm1 hm2 vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ as the low flip-flop
 xhm6 hm1 hm2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ as the low flip-flop
 xhs1 hm2 clk high_q_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the low flip-flop
 xhs2 hm2 clk_n high_q_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ as the low flip-flop
 xhs3 high_q high_q_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the low flip-flop
 xhs4 high_q high_q_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ as the low flip-flop
-xhs5 high_q_n high_q vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ as the low flip-flop
+xhs5 high_q_n high_q vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ as the low flip-flop
 xhs6 high_q_n high_q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ as the low flip-flop
 
 * RESTART LATCH
@@ -187,7 +191,7 @@ xrl1 restart_next_n clk_n rl1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum tra
 xrl2 restart_next_n clk rl1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
 xrl3 restart rl1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 xrl4 restart rl1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-xrl5 rl1 restart vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak feedback
+xrl5 rl1 restart vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback
 xrl6 rl1 restart vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak feedback
 
 * DETECTOR HOLD

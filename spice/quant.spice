@@ -56,8 +56,9 @@ xsn14 phn14 phnb14 clk_i qn14 qnb14 vdd vss saff
 xsn15 phn15 phnb15 clk_i qn15 qnb15 vdd vss saff
 
 * OUTPUT GATES
-* The guard's forces are tied inactive at every gate until the guard passes its re-arm bench in
-* lock, because a guard that forces in lock is worse for every row than no guard.
+* The guard's forces are tied inactive at every gate. The guard passes its re-arm bench, but in
+* the whole loop it still forced in lock (a diagnostic run at 0 FS), and a guard that forces in
+* lock is worse for every row than no guard.
 xx0 qp0 qpb0 qn0 qnb0 vss vdd d0 vdd vss xorf
 xx1 qp1 qpb1 qn1 qnb1 vss vdd d1 vdd vss xorf
 xx2 qp2 qpb2 qn2 qnb2 vss vdd d2 vdd vss xorf

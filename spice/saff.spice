@@ -11,6 +11,9 @@ xpp outn outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration only, no s
 xpn outp outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matched to xpp
 xprep outn clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge within half a clock
 xpren outp clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ matched to xprep
+xpsp sidep clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, precharges the side node so every decision starts from one state
+xpsn siden clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ matched to xpsp
+xptl tail clk vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, precharges the tail, which turns the input pair off in precharge
 
 * OUTPUT LATCH
 * The set devices overpower the weak latch NMOS, so the latch needs no clocked

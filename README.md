@@ -44,18 +44,21 @@ failures note).
 | DAC full-scale balance | ±0.5 % | −0.20 % | −0.32 % | +0.30 % | dac |
 | DAC switch charge per transition, off and on | ±0.13 fC | −0.014, −0.004 | −0.029, +0.016 | −0.002, −0.017 | dac |
 | Quantizer clocks with a wrong code, forces tied inactive | 0 | 4 | 4 | 4 | quant |
-| Clocks where the guard's own outputs force wrongly | 0 | 0 | 4 | 0 | quant |
+| Clocks where the slip guard's own outputs force wrongly | 0 | 0 | 0 | 0 | quant |
+| Forced clocks at a guard re-arm in lock, D = 1, 8, 15 | 0 | 0 | 0 | 0 | rearm |
+| Release to the nearest detector edge at a re-arm | ≥ 10 ns | 36.8 | 37.1 | 37.2 | rearm |
 | Mean DC code error at −0.8, 0, +0.8 FS | ≤ 0.01 FS | pending | pending | pending | dc |
 | PVG swing for a full-scale step | ≤ 30 mV | pending | pending | pending | step |
 | Ramp INL of 32-clock means | ≤ 0.02 FS | pending | | | ramp |
 | Supply power | ≤ 200 µW | pending | pending | pending | dc |
 | SNDR, SFDR, DR, model agreement | | model not built | | | |
 
-The quantizer figures come from the `make test` run of the committed netlists in a clean clone.
-The four wrong codes are the clocks in which the bench expects the guard to force. The slip
-guard is built with the re-arm rule of the design note, but its forces are tied inactive in the
-channel until it passes its re-arm bench at every corner, and at ss_cold it does not force at
-all yet.
+The four wrong codes are the clocks in which the quantizer bench expects the slip guard to
+force. The guard's own outputs are right in that bench, and with the forces connected it gave no
+wrong code at any corner. It also passes its re-arm bench in lock at every corner. But in a
+whole-loop run with gate tunnelling off (a diagnostic, see the design note) it still forced
+while in lock, so its forces are tied inactive in the channel and the guard is on the pending
+list.
 
 The Python sampled-loop calculation (model figures, from `make loop`) gives 60.8° of phase
 margin at the nominal point and 54.1° over K_s ±40 % and R, C ±10 %, a full-scale step peak of
@@ -85,7 +88,7 @@ While designing, one bench at one corner:
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
 `make test` took about 42 minutes on 8 cores in a clean clone (SIGNOFF OPEN), above the aim of
-30 minutes. The quantizer and re-arm benches take 8 to 15 CPU minutes a corner, and the dc run
+30 minutes. The quantizer and re-arm benches take 11 to 18 CPU minutes a corner, and the dc run
 at ff_hot and zero input ran 38 clocks before it stopped. `make test` also runs the SAFF
 divergence reproducer twelve times (tests/test_divergence.py)
 and fails the day that ngspice no longer stops in all of them, because the whole-loop rows
@@ -99,6 +102,7 @@ Longer runs, whose results are recorded in doc/design.rst and doc/failures.rst:
 | `make repro` | the twelve reproducer runs with the kit as installed and with gate tunnelling off |
 | `make diag` | the dc (three levels), step and ramp decks at `CORNER` (default tt) with gate tunnelling off, as diagnostics that never stand for a row |
 | `make overload` | the 1.5 FS overload deck, with gate tunnelling off |
+| `make diag CSHUNT=1e-15` | the same decks with 1 fF more from every node to ground (ngspice's cshunt), with which the dc and step diagnostic runs complete and the ramp does not |
 
 The copy of the kit's MOS library with gate tunnelling off is made in build/ from `$PDK_ROOT`
 at run time and differs from the kit only in swigate.
