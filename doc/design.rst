@@ -208,6 +208,14 @@ simulations of the kit and never stand for a row.
   small' 1, 3 and 2 clocks after the release, also with gate tunnelling off. The codes up to
   the stop followed the input (8, 10, 11, 12, 11 at +0.8 FS in an earlier build of the same
   cut). The step and ramp decks were not run on the second cut.
+* Channel as committed, with the SAFF precharge and the guard's forces tied (``make diag
+  CSHUNT=1e-15`` at tt): the 96-clock dc decks completed with mean codes of −0.797, −0.003
+  and +0.803 FS at −0.8, 0 and +0.8 FS, an error of 0.003 FS at each level (the limit is
+  0.01 FS). The codes ran 8, 6, 5, 4, 4 and 8, 10, 11, 12, 12 after the release and stayed
+  within 3 to 5, 7 to 9 and 11 to 13 in the 64-clock windows; the differential PVG stayed
+  within ±1.9 mV. Supply power 30.1, 30.9 and 30.1 µW. 6277, 6272 and 6112 CPU s, with about
+  320 time points a clock and 5.8 Newton iterations a point, while a clean-clone ``make test``
+  shared the cores.
 * Channel with the SAFF precharge and the guard fixes, with its forces connected (``make diag
   CSHUNT=1e-15`` at tt, that is with 1 fF more from every node to ground): the 96-clock dc
   decks completed, with mean code errors of 0.47, 0.038 and 0.54 FS at −0.8, 0 and +0.8 FS,

@@ -271,6 +271,11 @@ Whole channel with the guard connected
   in 650 CPU s with the stacked DAC units (5.2 Newton iterations a point) and in 455 CPU s with
   the first-cut single-device units (4.7), which lie outside the kit's fitted range and stay
   out of the design.
+* **Whole-loop stops in the clean-clone** ``make test`` **with the SAFF precharge and the guard
+  fixes (forces tied).** dc at tt at 7.06, 8.01 and 8.40 µs (−0.8, 0, +0.8 FS), 2.6 to 6
+  clocks after the release; at ss_cold at 0.574, 0.599 and 0.574 µs, during the supply ramp;
+  at ff_hot at 5.66, 8.18 and 5.66 µs, where 5.66 µs is the clock edge that first samples
+  rst_n high, before the release. Step at 7.49, 0.574 and 8.01 µs, ramp at 7.97 µs.
 * **Guard forces in lock in the whole loop.** With the forces connected, a 48-clock diagnostic
   dc run at tt and 0 FS (gate tunnelling off, 1 fF from every node to ground) gave the codes
   8, 0, 12, 9, 0, 14, 12, 9, 9, 8, 8, 8, 8, 7, 8, 16, 2, 3, 5, 8 after the release. The
@@ -279,12 +284,29 @@ Whole channel with the guard connected
   (7, 9, 9, 7 from clock 18 on). The 96-clock runs with the forces connected had mean code
   errors of 0.038, 0.54 and 0.47 FS at 0, +0.8 and −0.8 FS, with a code of 0 or 16 in 7, 14
   and 8 clocks of the 64-clock window. The ``rearm`` bench, whose stand-in ring phases have 8 ns edges and the
-  right low rail, does not show it, so the cause lies in what the real rings add (slower tap
-  edges, jitter, the complement crossing) and is not found yet. The forces are tied inactive
-  again and the guard stands in the pending list.
-* **CPU, still twice to three times the budget.** The 96-clock dc deck at tt with gate
-  tunnelling off and 1 fF from every node to ground took 4798, 4800 and 4708 CPU s at 0, +0.8
-  and −0.8 FS (guard connected), against the budget of 1800 s. Held in reset the channel
+  right low rail, does not show it. A 34-clock diagnostic deck with the guard's nodes saved
+  (same settings, 1382 CPU s) shows where it goes wrong: the rings start a quarter turn apart
+  (P's tap rises at 6.059 µs, N's at 6.185 µs, with a period near 0.46 µs while the bias
+  still settles), ring N's stage 12 rises at 6.240 µs and the hold is released at 6.253 µs.
+  The next tap edges are N falling (6.410 µs), P rising (6.528 µs) and N rising (6.672 µs), so
+  detector 1 should show P ahead first. Instead its DN output asserts at 6.420 µs, as N's
+  converter output falls, and force_low rises at the same instant. Detector 1 thus takes the
+  falling edge of N as an N event right after a release: the case that the delayed complement
+  of each input is meant to prevent, which the bench's 8 ns stand-in edges do not reach. The
+  next step is to save the complements and the detector's internal nodes in that deck. The
+  forces are tied inactive again and the guard stands in the pending list.
+* **Whole-loop figure script fails on a complete run (open).** The diagnostic dc runs that
+  completed showed that ``rusage elapsed`` in the dc, step, ramp and overload decks prints
+  nothing in ngspice 45, so ``golvec.measure`` stops at its elapsed-time line and gives no
+  figure although the trace is complete; only ``rusage all`` prints the elapsed time. No
+  sign-off run has reached that line yet, because every whole-loop run stops first. The fix
+  (``rusage all`` in the four decks) comes with the next change to those decks; the diagnostic
+  figures below were read from the same traces with the same functions.
+* **CPU, still two and a half to three and a half times the budget.** The 96-clock dc deck at
+  tt with gate tunnelling off and 1 fF from every node to ground took 4798, 4800 and 4708 CPU s
+  at 0, +0.8 and −0.8 FS with the guard connected, and 6272, 6112 and 6277 CPU s with its
+  forces tied (while a clean-clone ``make test`` shared the cores), against the budget of
+  1800 s. Held in reset the channel
   costs about 11 CPU s a clock (40 clocks in 426 s); running, about 50 s a clock. Attempts,
   each on the 24-clock deck at 0 FS (14 held, 10 running) unless named:
 

@@ -28,9 +28,12 @@ design failures in doc/failures.rst.
 
 Every figure below is a schematic figure (no layout exists yet) from `signoff sim` of the
 named bench at each corner on the netlists as committed, and the same benches run in every
-`signoff run`. The whole-loop rows have no figure: ngspice stops those runs a few clocks after
-the reset release, and the rows stand in signoff/pending with the reason (see the design
-failures note).
+`signoff run`. The whole-loop rows have no figure: ngspice stops those runs during the supply
+ramp or a few clocks after the reset release, and the rows stand in signoff/pending with the
+reason (see the design failures note). Diagnostic runs, which never stand for a row, complete
+with gate tunnelling off and 1 fF from every node to ground (`make diag CSHUNT=1e-15`): the dc
+error was 0.003 FS at −0.8, 0 and +0.8 FS and the supply power 30 µW at tt (design note,
+whole-loop diagnostics).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -87,12 +90,12 @@ While designing, one bench at one corner:
 
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
-`make test` took about 42 minutes on 8 cores in a clean clone (SIGNOFF OPEN), above the aim of
-30 minutes. The quantizer and re-arm benches take 11 to 18 CPU minutes a corner, and the dc run
-at ff_hot and zero input ran 38 clocks before it stopped. `make test` also runs the SAFF
-divergence reproducer twelve times (tests/test_divergence.py)
-and fails the day that ngspice no longer stops in all of them, because the whole-loop rows
-stand pending on that fault.
+`make test` took about 46 minutes on 8 cores in a clean clone (SIGNOFF OPEN), with three other
+simulations sharing the cores, above the aim of 30 minutes. The quantizer and re-arm benches
+take 11 to 18 CPU minutes a corner, and every whole-loop run stops before or within 6 clocks of the
+release. `make test` also runs the SAFF divergence reproducer twelve times
+(tests/test_divergence.py) and fails the day that ngspice no longer stops in all of them,
+because the whole-loop rows stand pending on that fault.
 
 Longer runs, whose results are recorded in doc/design.rst and doc/failures.rst:
 
