@@ -23,6 +23,11 @@ RUNS = {"dc_n08": ("dc", {"vin_fs": -0.8}), "dc_0": ("dc", {"vin_fs": 0.0}),
 DEFAULT = ("dc_n08", "dc_0", "dc_p08", "step", "ramp")
 
 
+def settings(cshunt):
+    """What the diagnostic runs change against the sign-off decks, for titles and reports."""
+    return "gate tunnelling off" + ("" if cshunt is None else f", cshunt {cshunt:g} F")
+
+
 def deck_for(bench, corner, models, params, cshunt=None):
     process, temp, vdd = CORNERS[corner]
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
@@ -33,10 +38,9 @@ def deck_for(bench, corner, models, params, cshunt=None):
             line = f".include {ROOT / parts[1]}"
         body.append(line)
     head = header(process, models=models, temp=temp, vdd=vdd, params=params)
-    title = lines[0] + " (diagnostic, gate tunnelling off)"
     if cshunt is not None:
         head += f".option cshunt={cshunt:g}\n"
-        title = lines[0] + f" (diagnostic, gate tunnelling off, cshunt {cshunt:g} F)"
+    title = f"{lines[0]} (diagnostic, {settings(cshunt)})"
     return "\n".join([title, head.rstrip()] + body) + "\n"
 
 
@@ -74,8 +78,7 @@ def main(argv):
     models = diagnostic_models(folder / "models")
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
         results = list(pool.map(lambda name: run_one(name, corner, models, folder, cshunt), names))
-    extra = "" if cshunt is None else f", cshunt {cshunt:g} F"
-    print(f"diagnostic runs at {corner}, gate tunnelling off{extra}, not for any row")
+    print(f"diagnostic runs at {corner}, {settings(cshunt)}, not for any row")
     for name, figures in results:
         for figure in figures:
             print(f"{name}: {figure}")

@@ -162,13 +162,13 @@ xlm1 low_next clk_n lm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmiss
 xlm2 low_next clk lm1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
 xlm3 lm2 lm1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 xlm4 lm2 lm1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-xlm5 lm1 lm2 vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback
+xlm5 lm1 lm2 vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback, 1.5 um so a transmission gate overwrites it at ss_cold
 xlm6 lm1 lm2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak feedback
 xls1 lm2 clk low_q_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
 xls2 lm2 clk_n low_q_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
 xls3 low_q low_q_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 xls4 low_q low_q_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-xls5 low_q_n low_q vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback
+xls5 low_q_n low_q vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback, 1.5 um so a transmission gate overwrites it at ss_cold
 xls6 low_q_n low_q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak feedback
 
 xhm1 high_next clk_n hm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as the low flip-flop
@@ -191,7 +191,7 @@ xrl1 restart_next_n clk_n rl1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum tra
 xrl2 restart_next_n clk rl1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
 xrl3 restart rl1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 xrl4 restart rl1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-xrl5 rl1 restart vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback
+xrl5 rl1 restart vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback, 1.5 um so a transmission gate overwrites it at ss_cold
 xrl6 rl1 restart vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak feedback
 
 * DETECTOR HOLD

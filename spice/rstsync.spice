@@ -13,7 +13,7 @@ xam1 rst_n clk_n am1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission
 xam2 rst_n clk am1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
 xam3 am2 am1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 xam4 am2 am1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS
-xam5 am1 am2 vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback
+xam5 am1 am2 vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback, 1.5 um so a transmission gate overwrites it at ss_cold
 xam6 am1 am2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak feedback
 xas1 am2 clk first_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
 xas2 am2 clk_n first_n vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum transmission gate
@@ -21,7 +21,7 @@ xas3 first first_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum
 xas4 as1 first_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ two in series
 xas7 first clear as1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ two in series
 xas8 first clear vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, clears first
-xas5 first_n first vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback
+xas5 first_n first vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ weak feedback, 1.5 um so a transmission gate overwrites it at ss_cold
 xas6 first_n first vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak feedback
 
 * SECOND FLIP-FLOP
