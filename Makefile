@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps run test pytest signoff loop repro diag overload clean
+.PHONY: all deps run test pytest signoff loop repro diag overload beat clean
 
 all: run
 
@@ -46,6 +46,10 @@ diag: deps
 
 overload: deps
 	$(PYTHON) -m golvec.diag overload $(DIAG_FLAGS)
+
+# beat starts the loop from a beat lock (fs/K_s on C_f) with and without the guard's forces.
+beat: deps
+	$(PYTHON) -m golvec.diag beat beat_noguard $(DIAG_FLAGS)
 
 clean:
 	rm -rf build spec

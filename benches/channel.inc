@@ -1,3 +1,9 @@
+* SIMULATOR TOLERANCES
+* At ngspice's default reltol and vntol, the guard's detector and catch latches flipped within
+* one time step of about 1 ns while their inputs stood far from any threshold, and the guard
+* forced in lock. With these the same run keeps every latch where its inputs put it.
+.option reltol=1e-4 vntol=1e-5
+
 * SUPPLY AND REFERENCE
 * Both ramp up in 1 us with the reset held, because the operating point of the whole
 * channel with its latches and held rings does not converge reliably.

@@ -20,7 +20,8 @@ meas tran ivdd avg i(vdd) from=1.2305e-05 to=3.7305e-05
 meas tran vdd_level avg v(vdd) from=1.2305e-05 to=3.7305e-05
 let power_uw = -ivdd*vdd_level*1e6
 echo "power_uw = $&power_uw"
-rusage elapsed
-rusage trantime traniter tranpoints
+* rusage elapsed prints nothing in ngspice 45; rusage all prints the elapsed and
+* transient analysis times, the iterations and the time points
+rusage all
 .endc
 .end

@@ -22,7 +22,8 @@ meas tran pvg_high max pvg_diff from=9.1797e-06 to=4.375e-05
 meas tran pvg_low min pvg_diff from=9.1797e-06 to=4.375e-05
 let pvg_peak_mv = 1e3*max(abs(pvg_high), abs(pvg_low))
 echo "pvg_peak_mv = $&pvg_peak_mv"
-rusage elapsed
-rusage trantime traniter tranpoints
+* rusage elapsed prints nothing in ngspice 45; rusage all prints the elapsed and
+* transient analysis times, the iterations and the time points
+rusage all
 .endc
 .end

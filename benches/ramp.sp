@@ -16,7 +16,8 @@ run
 meas tran vdd_top find v(vdd) at=2u
 let code = (v(d0)+v(d1)+v(d2)+v(d3)+v(d4)+v(d5)+v(d6)+v(d7)+v(d8)+v(d9)+v(d10)+v(d11)+v(d12)+v(d13)+v(d14)+v(d15))/vdd_top
 wrdata trace.txt v(clk) v(xdut.rst) code v(vinp) v(vinn) v(xdut.pvgp) v(xdut.pvgn)
-rusage elapsed
-rusage trantime traniter tranpoints
+* rusage elapsed prints nothing in ngspice 45; rusage all prints the elapsed and
+* transient analysis times, the iterations and the time points
+rusage all
 .endc
 .end

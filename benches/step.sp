@@ -22,7 +22,8 @@ meas tran pvg_high max pvg_diff from=1.2402e-05 to=2.1875e-05
 meas tran pvg_low min pvg_diff from=1.2402e-05 to=2.1875e-05
 let pvg_swing_mv = 1e3*max(abs(pvg_high), abs(pvg_low))
 echo "pvg_swing_mv = $&pvg_swing_mv"
-rusage elapsed
-rusage trantime traniter tranpoints
+* rusage elapsed prints nothing in ngspice 45; rusage all prints the elapsed and
+* transient analysis times, the iterations and the time points
+rusage all
 .endc
 .end

@@ -126,13 +126,13 @@ A converter so draws about 1.2 µA at tt, from whichever phase is low. The
 mirror devices are 2 µm long, against the drain-voltage dependence of a short mirror at
 ss_cold. Stage 12 of ring N has its own converter for the hold release, and ring P's stage 12
 carries the same gate load. The flip-flops of the guard and of the reset synchronizer have
-keepers of 1.5 µm length. With its forces connected, the ``quant`` bench gave no wrong code
-and no wrong force, and the ``rearm`` bench no forced clock at leads of 1, 8 and 15 stages, with
-36.8, 37.1 and 37.2 ns between the release and the nearest detector edge at tt, ss_cold and
-ff_hot (``signoff sim`` of each bench). In the whole loop, in a diagnostic run with gate
-tunnelling off, the guard still forced in lock, three times in the first 16 clocks at 0 FS.
-Its forces are therefore tied inactive at the output gates, and the guard stands in the pending
-list.
+keepers of 1.5 µm length. The ``quant`` bench gives no wrong code and no wrong force at tt,
+ss_cold and ff_hot, and the ``rearm`` bench no forced clock at leads of 1, 8 and 15 stages, with
+36.8, 37.1 and 37.2 ns between the release and the nearest detector edge (``signoff sim`` of
+each bench). In the whole loop at ngspice's default tolerances the guard's latches flipped
+within single time steps with no input near a threshold, and it forced in lock; the whole-loop
+decks therefore set reltol = 1e-4 and vntol = 1e-5 (see the design failures), with which it
+stays silent in lock.
 
 Blocks
 ------
@@ -189,8 +189,10 @@ one line, which the flattened sign-off deck produces.
 Whole-loop diagnostics
 ----------------------
 
-ngspice 45 with the kit's PSP 103.6 stops every whole-loop run a few clocks after the reset
-release, so the whole-loop rows have no figure yet (see the design failures note). ``make
+ngspice 45 with the kit's PSP 103.6 stopped every whole-loop run a few clocks after the reset
+release at its default tolerances. At the tolerances that the slip guard needs, the runs still
+stop at ss_cold during the supply ramp, while at tt and ff_hot a run takes hours and meets its
+time-out first, so the whole-loop rows have no figure yet (see the design failures note). ``make
 diag`` runs the same decks on a copy of the kit's MOS library that differs only in its
 gate-tunnelling switch. Its figures are diagnostics of the circuit's function. They are not
 simulations of the kit and never stand for a row.
@@ -208,16 +210,17 @@ simulations of the kit and never stand for a row.
   small' 1, 3 and 2 clocks after the release, also with gate tunnelling off. The codes up to
   the stop followed the input (8, 10, 11, 12, 11 at +0.8 FS in an earlier build of the same
   cut). The step and ramp decks were not run on the second cut.
-* Channel as committed, with the SAFF precharge and the guard's forces tied (``make diag
-  CSHUNT=1e-15`` at tt): the 96-clock dc decks completed with mean codes of −0.797, −0.003
+* Channel with the SAFF precharge and the guard's forces tied, at ngspice's default
+  tolerances (``make diag CSHUNT=1e-15`` at tt, commit a6ca344): the 96-clock dc decks completed with mean codes of −0.797, −0.003
   and +0.803 FS at −0.8, 0 and +0.8 FS, an error of 0.003 FS at each level (the limit is
   0.01 FS). The codes ran 8, 6, 5, 4, 4 and 8, 10, 11, 12, 12 after the release and stayed
   within 3 to 5, 7 to 9 and 11 to 13 in the 64-clock windows; the differential PVG stayed
   within ±1.9 mV. Supply power 30.1, 30.9 and 30.1 µW. 6277, 6272 and 6112 CPU s, with about
   320 time points a clock and 5.8 Newton iterations a point, while a clean-clone ``make test``
   shared the cores.
-* Channel with the SAFF precharge and the guard fixes, with its forces connected (``make diag
-  CSHUNT=1e-15`` at tt, that is with 1 fF more from every node to ground): the 96-clock dc
+* Channel with the SAFF precharge and the guard fixes, with its forces connected, at the
+  default tolerances (``make diag CSHUNT=1e-15`` at tt, that is with 1 fF more from every node
+  to ground): the 96-clock dc
   decks completed, with mean code errors of 0.47, 0.038 and 0.54 FS at −0.8, 0 and +0.8 FS,
   because the guard forced a code of 0 or 16 in 8, 7 and 14 of the 64 clocks. Supply power
   30.3, 30.4 and 30.0 µW; 4708, 4798 and 4800 CPU s. The step deck completed: the
@@ -226,3 +229,15 @@ simulations of the kit and never stand for a row.
   dc deck at 0 FS saved the guard's outputs: it forced in clocks 1, 4 and 15 after the
   release while in lock at D = 8, and with the forces tied the same deck gave 8 in 28 of the 32
   clocks and 7 or 9 in the others.
+* Channel as committed, with the guard's forces connected and the whole-loop decks at reltol
+  = 1e-4 and vntol = 1e-5 (``make diag CSHUNT=1e-15`` at tt): the 96-clock dc decks completed
+  with mean codes of −0.797, −0.003 and +0.797 FS at −0.8, 0 and +0.8 FS, an error of
+  0.003 FS at each level, and no forced clock. The codes ran 8, 6, 5, 5, 4 and 8, 10, 11, 11,
+  12 after the release and stayed within 3 to 5, 7 to 9 and 11 to 13 in the windows, with the
+  differential PVG within −1.84 and +1.89 mV there. Supply power 29.7, 29.8 and 29.8 µW.
+  9548, 9674 and 9239 CPU s (about 1030 time points a clock, 3.7 Newton iterations a point).
+  The step deck completed: the differential PVG peaked at +16.8 mV (−1.8 mV the other way)
+  and the codes went from 2 and 3 to 13 to 15, in 5091 CPU s. The ramp, overload and
+  beat-lock decks were not run to their ends at these tolerances: the overload and both
+  beat-lock runs were stopped after 56 to 76 CPU minutes, when it was clear that they would
+  need 3 to 4 CPU hours each.

@@ -186,8 +186,8 @@ separate reading of the plan against the specification.
        and 15 and finds no forced clock with the 1/8-turn release, against up to 36 with an
        immediate clear.
      - ``tests/test_loop.py``, ``make loop``, ``rearm`` bench (no forced clock at tt, ss_cold
-       and ff_hot). In a whole-loop diagnostic run the guard still forced in lock, so its
-       forces stay tied inactive (see the design failures).
+       and ff_hot), ``make diag`` (whole loop in lock, forces connected). Its forcing in lock in
+       earlier whole-loop runs came from ngspice's default tolerances (see the design failures).
    * - C3
      - A current source below each R_s fixes the drain current, so K_s is near zero, while one
        shared tail source makes the pair fully differential.

@@ -264,6 +264,14 @@ Whole channel with the guard connected
      stopped at 9.23 µs.
   6. Trapezoidal integration in place of gear, diagnostic run at tt and 0 FS: stopped at
      7.30 µs.
+  7. reltol = 1e-4 and vntol = 1e-5, which the guard needs (note below), with the kit and
+     without cshunt: the ``dc`` bench at 0 FS (``signoff sim``) had not finished after 60
+     minutes at tt and after 30 minutes at ff_hot, and stopped at 0.62 µs at ss_cold, during
+     the supply ramp ('timestep too small', trouble at vref). The same tt deck run by ngspice
+     directly without a time-out passed 23 µs, 44 clocks after the release, at about 110 CPU s
+     a clock, without stopping. It does not count as a cure: ss_cold still stops, the tt and
+     ff_hot runs do not finish inside signoff, and the twelve reproducer runs at these
+     tolerances completed 2 of 12, stopping between 0.51 and 23.7 µs.
 
   Two diagnostic runs at tt and 0 FS narrow the cause. With the four bias lines held by ideal
   sources at their settled values, the run still stopped at 7.18 µs, so the bias block is not
@@ -293,16 +301,42 @@ Whole channel with the guard connected
   converter output falls, and force_low rises at the same instant. Detector 1 thus takes the
   falling edge of N as an N event right after a release: the case that the delayed complement
   of each input is meant to prevent, which the bench's 8 ns stand-in edges do not reach. The
-  next step is to save the complements and the detector's internal nodes in that deck. The
-  forces are tied inactive again and the guard stands in the pending list.
-* **Whole-loop figure script fails on a complete run (open).** The diagnostic dc runs that
+  forces were tied inactive again and the guard stood in the pending list.
+
+  *Cause: ngspice, not the guard.* A 20-clock deck of the same settings with the complements
+  and the detectors' arm latches saved (338 CPU s) shows that nothing crossed a threshold: in
+  the one time step from 6.4193 to 6.4206 µs, detector 1's arm latch, its DN, detector 2's DN,
+  catch_low and force_low all went from 0 to about 1.16 V, while n_rise stood at 1.20 V, its
+  complement at 0 V and n_fall had only reached 0.13 V. Each latch lands in its other stable
+  state within a time step of about 1.3 ns, which the integration's error control accepts.
+  Changes, each on an 18-clock deck at 0 FS with the forces connected:
+
+  1. 10 fF on every internal node of both detectors in place of the 2 fF wire loads: the false
+     event moved to 6.307 µs (both UP outputs and catch_high set before P's converter output
+     fell) and the guard still forced.
+  2. reltol = 3e-4: still forced (catch_low at 6.655 µs, force_high from the next edge).
+  3. A 1 ns step limit at the default tolerances: still forced (catch_high at 6.538 µs).
+  4. trtol = 1 at the default reltol: no false event in the 18 clocks, 435 CPU s.
+  5. reltol = 1e-4 with vntol = 1e-5: no false event, and every detector edge follows its
+     input edge (dn2 0.6 ns after n_fall rises, up1 0.4 ns after p_rise rises), in 462 CPU s,
+     against 338 s for 20 clocks at the default tolerances.
+
+  *Fix.* The whole-loop decks set reltol = 1e-4 and vntol = 1e-5 (channel.inc), and the
+  forces drive the output gates again. With them the 96-clock dc decks at −0.8, 0 and
+  +0.8 FS completed with no forced clock (no code of 0 or 16) and a mean code error of
+  0.003 FS at each level, and the step deck with codes of 2 to 3 before the step and 13 to 15
+  after it (``make diag CSHUNT=1e-15`` at tt, gate tunnelling off).
+* **PVG reset switch outside the fitted range.** The PMOS of the reset switch across C_f was one
+  20 µm finger, beyond the 10 µm per finger of the kit's fit, and the R14 repairs had missed it.
+  A scan of every MOS line in spice/ found it; it is now two 10 µm fingers, and every other MOS
+  lies within L ≤ 10 µm and W ≤ 10 µm per finger. The diagnostic runs in the note above were
+  made with the two fingers.
+* **Whole-loop figure script failed on a complete run.** The diagnostic dc runs that
   completed showed that ``rusage elapsed`` in the dc, step, ramp and overload decks prints
-  nothing in ngspice 45, so ``golvec.measure`` stops at its elapsed-time line and gives no
-  figure although the trace is complete; only ``rusage all`` prints the elapsed time. No
-  sign-off run has reached that line yet, because every whole-loop run stops first. The fix
-  (``rusage all`` in the four decks) comes with the next change to those decks; the diagnostic
-  figures below were read from the same traces with the same functions.
-* **CPU, still two and a half to three and a half times the budget.** The 96-clock dc deck at
+  nothing in ngspice 45, so ``golvec.measure`` stopped at its elapsed-time line and gave no
+  figure although the trace was complete. Fixed: those decks call ``rusage all``, which prints
+  the elapsed and transient analysis times, the iterations and the time points.
+* **CPU, over the budget.** The 96-clock dc deck at
   tt with gate tunnelling off and 1 fF from every node to ground took 4798, 4800 and 4708 CPU s
   at 0, +0.8 and −0.8 FS with the guard connected, and 6272, 6112 and 6277 CPU s with its
   forces tied (while a clean-clone ``make test`` shared the cores), against the budget of
@@ -317,7 +351,20 @@ Whole channel with the guard connected
   3. KLU in place of the default sparse solver: 508 CPU s against 650 s, but only 835 against
      885 CPU s for the ``quant`` bench at tt, so it is not adopted yet.
 
+  4. Simulator tolerances, on the 24-clock deck at 0 FS with the forces tied and 1 fF from
+     every node (five to eight runs sharing the cores): 489 CPU s at the defaults (4330 time
+     points, 5.0 Newton iterations a point), 361 s with reltol = 2e-3, 459 s with a 20 ns
+     step limit, 291 s with both and 275 s with reltol = 3e-3 and 20 ns. Rejected, because
+     the guard needs the opposite (note above). With reltol = 1e-4 and vntol = 1e-5 the
+     96-clock dc decks took 9239 to 9674 CPU s, five times the budget: about 1030 time points
+     a clock on average (against 220 to 270 a running clock at the defaults) at 3.7 Newton
+     iterations a point. The step deck (56 clocks) took 5091 CPU s. chgtol = 1e-16, as in the
+     ``quant`` bench, also keeps the guard's latches right but costs more (650 against 462 CPU
+     s on an 18-clock deck).
+
   The single-device DAC units of the first cut would save another 30 % (455 CPU s), but they lie
-  outside the kit's fitted range. What is left is the ring transitions (about 270 time points a
-  running clock) and 27 ms an iteration for 1776 PSP devices; f0 is the remaining lever.
+  outside the kit's fitted range. 83 % of the CPU time is the evaluation of the 1776 PSP
+  devices (281 of 338 s on a 20-clock deck), so what is left is fewer devices or fewer time
+  points, that is fewer ring transitions a clock: f0 is the remaining lever, and the budget
+  stays unmet.
 

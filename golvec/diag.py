@@ -1,8 +1,9 @@
 """Whole-loop diagnostic runs with gate tunnelling switched off.
 
-Run as `python3 -m golvec.diag [dc_n08 dc_0 dc_p08 step ramp] [--corner tt]
-[--cshunt FARAD]`. The decks are the sign-off decks, run by ngspice directly on
-a copy of the kit's low-voltage MOS library that differs only in swigate. With
+Run as `python3 -m golvec.diag [dc_n08 dc_0 dc_p08 step ramp overload beat
+beat_noguard] [--corner tt] [--cshunt FARAD]`; without names it runs the first
+five. The decks are the sign-off decks, run by ngspice directly on a copy of the
+kit's low-voltage MOS library that differs only in swigate. With
 --cshunt the deck also gets ngspice's cshunt option, a capacitor of that value
 from every node to ground, which the sign-off decks do not have. The figures
 are diagnostics of the circuit's function and never stand for a row.
@@ -10,6 +11,7 @@ are diagnostics of the circuit's function and never stand for a row.
 
 from concurrent.futures import ThreadPoolExecutor
 import os
+import re
 from pathlib import Path
 import subprocess
 import sys
@@ -19,7 +21,20 @@ from golvec.sim import ROOT, diagnostic_models, header, run_deck
 CORNERS = {"tt": ("tt", 27, 1.2), "ss_cold": ("ss", -10, 1.08), "ff_hot": ("ff", 70, 1.32)}
 RUNS = {"dc_n08": ("dc", {"vin_fs": -0.8}), "dc_0": ("dc", {"vin_fs": 0.0}),
         "dc_p08": ("dc", {"vin_fs": 0.8}), "step": ("step", {}), "ramp": ("ramp", {}),
-        "overload": ("overload", {})}
+        "overload": ("overload", {}), "beat": ("dc", {"vin_fs": 0.0}),
+        "beat_noguard": ("dc", {"vin_fs": 0.0})}
+BEAT_RUNS = ("beat", "beat_noguard")
+
+# BEAT LOCK
+# A beat lock holds fs/K_s across C_f, where the rings differ by one turn a clock and
+# the quantizer sees no error. The beat runs put that voltage on C_f right after the
+# release with a current pulse across it, which exists only in the run's copy of the
+# input network, and run the dc deck at 0 FS for 128 clocks after the release.
+# beat_noguard also ties the guard's forces inactive in the run's copy of the quantizer.
+K_S_TT = 24.5e6        # ring bench at tt
+C_F = 120e-12          # input network
+BEAT_CLOCKS = 14 + 128
+BEAT_WIDTH = 200e-9
 DEFAULT = ("dc_n08", "dc_0", "dc_p08", "step", "ramp")
 
 
@@ -44,10 +59,45 @@ def deck_for(bench, corner, models, params, cshunt=None):
     return "\n".join([title, head.rstrip()] + body) + "\n"
 
 
+def beat_netlist(run_folder, guard):
+    """Copy of the channel netlist with the beat-lock current pulse across C_f."""
+    spice = ROOT / "spice"
+    amps = C_F * 2.56e6 / K_S_TT / BEAT_WIDTH
+    pvg = (spice / "pvg.spice").read_text()
+    pulse = (f"ibeat cfn cfp pulse(0 {amps:.4g} {{15.5*tclk + 20n}} 1n 1n {BEAT_WIDTH:g} 1) "
+             "$ diagnostic only: puts fs/K_s on C_f\n.ends pvg")
+    (run_folder / "pvg.spice").write_text(pvg.replace(".ends pvg", pulse))
+    quant = (spice / "quant.spice").read_text()
+    if not guard:
+        quant, count = re.subn(r"^(xx[0-9]+ \S+ \S+ \S+ \S+) force_low force_high_n ",
+                               r"\1 vss vdd ", quant, flags=re.MULTILINE)
+        if count != 16:
+            raise ValueError("quantizer output gates not found")
+    quant = re.sub(r"^(\.include\s+)(\S+)", lambda m: m.group(1) + str(spice / m.group(2)),
+                   quant, flags=re.MULTILINE)
+    (run_folder / "quant.spice").write_text(quant)
+    top = (spice / "golvec.spice").read_text()
+    local = ("pvg.spice", "quant.spice")
+    top = re.sub(r"^(\.include\s+)(\S+)", lambda m: m.group(1) + str(
+        (run_folder if m.group(2) in local else spice) / m.group(2)), top, flags=re.MULTILINE)
+    (run_folder / "golvec.spice").write_text(top)
+    return run_folder / "golvec.spice"
+
+
 def run_one(name, corner, models, folder, cshunt=None):
     bench, params = RUNS[name]
     run_folder = folder / corner / name
-    run_deck(deck_for(bench, corner, models, params, cshunt), run_folder)
+    deck = deck_for(bench, corner, models, params, cshunt)
+    if name in BEAT_RUNS:
+        run_folder.mkdir(parents=True, exist_ok=True)
+        top = beat_netlist(run_folder, guard=name == "beat")
+        for old, new in ((f".include {ROOT / 'spice' / 'golvec.spice'}", f".include {top}"),
+                         (".tran 1n {96*tclk} 0 5n", f".tran 1n {{{BEAT_CLOCKS}*tclk}} 0 5n")):
+            if old not in deck:
+                raise ValueError(f"dc deck has no line {old!r}")
+            deck = deck.replace(old, new)
+        bench = "beat"
+    run_deck(deck, run_folder)
     env = dict(os.environ, SIGNOFF_DIR=str(run_folder), SIGNOFF_VDD=str(CORNERS[corner][2]))
     env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
     post = subprocess.run([sys.executable, "-m", "golvec.measure", bench], cwd=ROOT, env=env,

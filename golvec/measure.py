@@ -1,6 +1,6 @@
 """Figures of the whole-loop benches, read from the traces that the decks write.
 
-Run as `python3 -m golvec.measure dc|step|ramp` after a deck: it reads
+Run as `python3 -m golvec.measure dc|step|ramp|overload|beat` after a deck: it reads
 trace.txt and run.log in $SIGNOFF_DIR and prints name = number lines.
 """
 
@@ -129,8 +129,8 @@ def env_float(name):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("dc", "step", "ramp", "overload"):
-        raise SystemExit("usage: python3 -m golvec.measure dc|step|ramp|overload")
+    if len(argv) != 2 or argv[1] not in ("dc", "step", "ramp", "overload", "beat"):
+        raise SystemExit("usage: python3 -m golvec.measure dc|step|ramp|overload|beat")
     folder = os.environ.get("SIGNOFF_DIR", ".")
     trace = read_trace(os.path.join(folder, "trace.txt"))
     vdd = env_float("SIGNOFF_VDD")
@@ -155,6 +155,12 @@ def main(argv):
             raise ValueError(f"only {len(codes)} clocks in the overload run")
         print(f"overload_code_mean_fs = {to_fs(codes[start + 8:end]).mean():.4f}")
         print(f"recovery_clocks = {recovery_clocks(codes[end:], 0.5)}")
+    elif kind == "beat":
+        # the diagnostic beat-lock runs: from fs/K_s on C_f at 0 FS
+        if len(codes) < 128:
+            raise ValueError(f"only {len(codes)} clocks in the beat-lock run")
+        print(f"beat_last32_mean_fs = {to_fs(codes[96:128]).mean():.4f}")
+        print(f"beat_recovery_clocks = {recovery_clocks(codes[:128], 0.0)}")
     print(f"clocks = {len(codes)}")
     log = os.path.join(folder, "run.log")
     print(f"sim_seconds = {sim_seconds(log):.1f}")

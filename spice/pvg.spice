@@ -19,5 +19,5 @@ cbpn cfn vss 40f                               ; estimated bottom-plate and wire
 xrip rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u     ; local inverter for the PMOS gate
 xrin rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 xswn cfp rst cfn vss sg13_lv_nmos w=10u l=0.13u     ; wide so 120 pF discharges within one clock at tt
-xswp cfp rstb cfn vdd sg13_lv_pmos w=20u l=0.13u    ; twice the NMOS width to balance release charge
+xswp cfp rstb cfn vdd sg13_lv_pmos w=20u l=0.13u ng=2 ; twice the NMOS width to balance release charge, two 10 um fingers for the fitted range
 .ends pvg

@@ -56,25 +56,26 @@ xsn14 phn14 phnb14 clk_i qn14 qnb14 vdd vss saff
 xsn15 phn15 phnb15 clk_i qn15 qnb15 vdd vss saff
 
 * OUTPUT GATES
-* The guard's forces are tied inactive at every gate. The guard passes its re-arm bench, but in
-* the whole loop it still forced in lock (a diagnostic run at 0 FS), and a guard that forces in
-* lock is worse for every row than no guard.
-xx0 qp0 qpb0 qn0 qnb0 vss vdd d0 vdd vss xorf
-xx1 qp1 qpb1 qn1 qnb1 vss vdd d1 vdd vss xorf
-xx2 qp2 qpb2 qn2 qnb2 vss vdd d2 vdd vss xorf
-xx3 qp3 qpb3 qn3 qnb3 vss vdd d3 vdd vss xorf
-xx4 qp4 qpb4 qn4 qnb4 vss vdd d4 vdd vss xorf
-xx5 qp5 qpb5 qn5 qnb5 vss vdd d5 vdd vss xorf
-xx6 qp6 qpb6 qn6 qnb6 vss vdd d6 vdd vss xorf
-xx7 qp7 qpb7 qn7 qnb7 vss vdd d7 vdd vss xorf
-xx8 qp8 qpb8 qn8 qnb8 vss vdd d8 vdd vss xorf
-xx9 qp9 qpb9 qn9 qnb9 vss vdd d9 vdd vss xorf
-xx10 qp10 qpb10 qn10 qnb10 vss vdd d10 vdd vss xorf
-xx11 qp11 qpb11 qn11 qnb11 vss vdd d11 vdd vss xorf
-xx12 qp12 qpb12 qn12 qnb12 vss vdd d12 vdd vss xorf
-xx13 qp13 qpb13 qn13 qnb13 vss vdd d13 vdd vss xorf
-xx14 qp14 qpb14 qn14 qnb14 vss vdd d14 vdd vss xorf
-xx15 qp15 qpb15 qn15 qnb15 vss vdd d15 vdd vss xorf
+* The guard's forces drive every gate. Its forcing in lock in the earlier whole-loop runs came
+* from ngspice, not from the guard: at the default tolerances its latches flipped within one
+* time step while their inputs stood far from any threshold, and with the tolerances of
+* channel.inc they do not (see the design failures).
+xx0 qp0 qpb0 qn0 qnb0 force_low force_high_n d0 vdd vss xorf
+xx1 qp1 qpb1 qn1 qnb1 force_low force_high_n d1 vdd vss xorf
+xx2 qp2 qpb2 qn2 qnb2 force_low force_high_n d2 vdd vss xorf
+xx3 qp3 qpb3 qn3 qnb3 force_low force_high_n d3 vdd vss xorf
+xx4 qp4 qpb4 qn4 qnb4 force_low force_high_n d4 vdd vss xorf
+xx5 qp5 qpb5 qn5 qnb5 force_low force_high_n d5 vdd vss xorf
+xx6 qp6 qpb6 qn6 qnb6 force_low force_high_n d6 vdd vss xorf
+xx7 qp7 qpb7 qn7 qnb7 force_low force_high_n d7 vdd vss xorf
+xx8 qp8 qpb8 qn8 qnb8 force_low force_high_n d8 vdd vss xorf
+xx9 qp9 qpb9 qn9 qnb9 force_low force_high_n d9 vdd vss xorf
+xx10 qp10 qpb10 qn10 qnb10 force_low force_high_n d10 vdd vss xorf
+xx11 qp11 qpb11 qn11 qnb11 force_low force_high_n d11 vdd vss xorf
+xx12 qp12 qpb12 qn12 qnb12 force_low force_high_n d12 vdd vss xorf
+xx13 qp13 qpb13 qn13 qnb13 force_low force_high_n d13 vdd vss xorf
+xx14 qp14 qpb14 qn14 qnb14 force_low force_high_n d14 vdd vss xorf
+xx15 qp15 qpb15 qn15 qnb15 force_low force_high_n d15 vdd vss xorf
 
 * OUTPUT WIRES
 cd0 d0 vss 5f $ estimated route to the DAC unit

@@ -29,11 +29,12 @@ design failures in doc/failures.rst.
 Every figure below is a schematic figure (no layout exists yet) from `signoff sim` of the
 named bench at each corner on the netlists as committed, and the same benches run in every
 `signoff run`. The whole-loop rows have no figure: ngspice stops those runs during the supply
-ramp or a few clocks after the reset release, and the rows stand in signoff/pending with the
-reason (see the design failures note). Diagnostic runs, which never stand for a row, complete
-with gate tunnelling off and 1 fF from every node to ground (`make diag CSHUNT=1e-15`): the dc
-error was 0.003 FS at −0.8, 0 and +0.8 FS and the supply power 30 µW at tt (design note,
-whole-loop diagnostics).
+ramp at ss_cold, and at tt and ff_hot they run into their time-outs, so the rows stand in
+signoff/pending with the reason (see the design failures note). Diagnostic runs, which never
+stand for a row, complete with gate tunnelling off and 1 fF from every node to ground (`make
+diag CSHUNT=1e-15`): with the slip guard connected, the dc error was 0.003 FS at −0.8, 0 and
++0.8 FS, no clock was forced, and the supply power was 29.8 µW at tt, in 2.6 to 2.7 CPU hours
+a run (design note, whole-loop diagnostics).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -46,7 +47,7 @@ whole-loop diagnostics).
 | K_s at the input common mode of 0.58, 0.60, 0.62 V | 15 to 35 MHz/V | 24.5, 24.5, 24.3 | 25.5, 25.7, 26.7 | 23.2, 23.0, 22.5 | ring |
 | DAC full-scale balance | ±0.5 % | −0.20 % | −0.32 % | +0.30 % | dac |
 | DAC switch charge per transition, off and on | ±0.13 fC | −0.014, −0.004 | −0.029, +0.016 | −0.002, −0.017 | dac |
-| Quantizer clocks with a wrong code, forces tied inactive | 0 | 4 | 4 | 4 | quant |
+| Quantizer clocks with a wrong code | 0 | 0 | 0 | 0 | quant |
 | Clocks where the slip guard's own outputs force wrongly | 0 | 0 | 0 | 0 | quant |
 | Forced clocks at a guard re-arm in lock, D = 1, 8, 15 | 0 | 0 | 0 | 0 | rearm |
 | Release to the nearest detector edge at a re-arm | ≥ 10 ns | 36.8 | 37.1 | 37.2 | rearm |
@@ -56,12 +57,11 @@ whole-loop diagnostics).
 | Supply power | ≤ 200 µW | pending | pending | pending | dc |
 | SNDR, SFDR, DR, model agreement | | model not built | | | |
 
-The four wrong codes are the clocks in which the quantizer bench expects the slip guard to
-force. The guard's own outputs are right in that bench, and with the forces connected it gave no
-wrong code at any corner. It also passes its re-arm bench in lock at every corner. But in a
-whole-loop run with gate tunnelling off (a diagnostic, see the design note) it still forced
-while in lock, so its forces are tied inactive in the channel and the guard is on the pending
-list.
+The quantizer figures are from `signoff sim` of the quant bench at each corner with the
+guard's forces connected. In the whole loop the guard needs tighter simulator tolerances than
+ngspice's defaults, which the whole-loop decks set: at the defaults its latches flipped within
+single time steps and it forced in lock (Design failures, section "Whole channel with the
+guard connected").
 
 The Python sampled-loop calculation (model figures, from `make loop`) gives 60.8° of phase
 margin at the nominal point and 54.1° over K_s ±40 % and R, C ±10 %, a full-scale step peak of
@@ -90,10 +90,11 @@ While designing, one bench at one corner:
 
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
-`make test` took about 46 minutes on 8 cores in a clean clone (SIGNOFF OPEN), with three other
-simulations sharing the cores, above the aim of 30 minutes. The quantizer and re-arm benches
-take 11 to 18 CPU minutes a corner, and every whole-loop run stops before or within 6 clocks of the
-release. `make test` also runs the SAFF divergence reproducer twelve times
+`make test` ends with SIGNOFF OPEN and takes over an hour on 8 cores, above the aim of 30
+minutes: the whole-loop runs stop during the supply ramp at ss_cold, but at tt and ff_hot they
+run into their time-outs (30 minutes for dc and step, 60 for the ramp), because with the
+tolerances that the slip guard needs a running clock costs about 110 CPU s. The quantizer and
+re-arm benches take 11 to 18 CPU minutes a corner. `make test` also runs the SAFF divergence reproducer twelve times
 (tests/test_divergence.py) and fails the day that ngspice no longer stops in all of them,
 because the whole-loop rows stand pending on that fault.
 
@@ -104,7 +105,8 @@ Longer runs, whose results are recorded in doc/design.rst and doc/failures.rst:
 | `make loop` | sampled-loop calculation: phase margin, step swing, overload, beat locks and the re-arm sweep over K_s ±40 % and R, C ±10 % |
 | `make repro` | the twelve reproducer runs with the kit as installed and with gate tunnelling off |
 | `make diag` | the dc (three levels), step and ramp decks at `CORNER` (default tt) with gate tunnelling off, as diagnostics that never stand for a row |
-| `make overload` | the 1.5 FS overload deck, with gate tunnelling off |
+| `make overload` | the 1.5 FS overload deck, with gate tunnelling off (not yet run to its end: about 3 CPU hours at the present tolerances) |
+| `make beat` | the dc deck at 0 FS started from a beat lock, fs/K_s put on C_f after the release, with and without the guard's forces, with gate tunnelling off (not yet run to its end: about 4 CPU hours each) |
 | `make diag CSHUNT=1e-15` | the same decks with 1 fF more from every node to ground (ngspice's cshunt), with which the dc and step diagnostic runs complete and the ramp does not |
 
 The copy of the kit's MOS library with gate tunnelling off is made in build/ from `$PDK_ROOT`
