@@ -190,9 +190,9 @@ Whole-loop diagnostics
 ----------------------
 
 ngspice 45 with the kit's PSP 103.6 stopped every whole-loop run a few clocks after the reset
-release at its default tolerances. At the tolerances that the slip guard needs, the runs still
-stop at ss_cold during the supply ramp, while at tt and ff_hot a run takes hours and meets its
-time-out first, so the whole-loop rows have no figure yet (see the design failures note). ``make
+release at its default tolerances. At the tolerances that the slip guard needs, some runs still
+stop that way (at ss_cold also during the supply ramp), and the others take hours and meet their
+time-outs first, so the whole-loop rows have no figure yet (see the design failures note). ``make
 diag`` runs the same decks on a copy of the kit's MOS library that differs only in its
 gate-tunnelling switch. Its figures are diagnostics of the circuit's function. They are not
 simulations of the kit and never stand for a row.
@@ -241,3 +241,9 @@ simulations of the kit and never stand for a row.
   beat-lock decks were not run to their ends at these tolerances: the overload and both
   beat-lock runs were stopped after 56 to 76 CPU minutes, when it was clear that they would
   need 3 to 4 CPU hours each.
+* Kit as installed (gate tunnelling on, no added capacitance), the sign-off dc deck at tt and
+  0 FS run by ngspice directly without a time-out: 50 clocks after the release, codes of 7 to 9
+  with a mean of 0.000 FS over clocks 16 to 49 and the differential PVG within ±1.84 mV there,
+  supply power 29.1 µW from 12.3 to 25.4 µs; then the run stopped with 'timestep too small' at
+  25.44 µs, after 12191 CPU s. The window is 34 clocks, not the row's 64, so it is no dc
+  figure.

@@ -268,10 +268,15 @@ Whole channel with the guard connected
      without cshunt: the ``dc`` bench at 0 FS (``signoff sim``) had not finished after 60
      minutes at tt and after 30 minutes at ff_hot, and stopped at 0.62 µs at ss_cold, during
      the supply ramp ('timestep too small', trouble at vref). The same tt deck run by ngspice
-     directly without a time-out passed 23 µs, 44 clocks after the release, at about 110 CPU s
-     a clock, without stopping. It does not count as a cure: ss_cold still stops, the tt and
-     ff_hot runs do not finish inside signoff, and the twelve reproducer runs at these
-     tolerances completed 2 of 12, stopping between 0.51 and 23.7 µs.
+     directly without a time-out ran 50 clocks after the release, with codes of 7 to 9 and the
+     differential PVG within ±1.84 mV from the 16th clock on, and then stopped at 25.44 µs,
+     again with 'timestep too small' and trouble at vref, after 12191 CPU s. It does not count
+     as a cure: every corner still stops or runs out of time, and the twelve reproducer runs at
+     these tolerances completed 2 of 12, stopping between 0.51 and 23.7 µs. In the clean-clone
+     ``make test`` the dc runs stopped at 7.12 µs at tt and +0.8 FS and at 0.62, 0.61 and
+     7.17 µs at ss_cold (0, +0.8, −0.8 FS), and the others ran into the 30-minute time-out
+     (tt at −0.8 and 0 FS, ff_hot at all three levels); the step runs stopped at 7.34 and
+     7.90 µs at ss_cold and ff_hot and ran out of time at tt; the ramp at tt ran into its 60-minute time-out.
 
   Two diagnostic runs at tt and 0 FS narrow the cause. With the four bias lines held by ideal
   sources at their settled values, the run still stopped at 7.18 µs, so the bias block is not

@@ -28,8 +28,8 @@ design failures in doc/failures.rst.
 
 Every figure below is a schematic figure (no layout exists yet) from `signoff sim` of the
 named bench at each corner on the netlists as committed, and the same benches run in every
-`signoff run`. The whole-loop rows have no figure: ngspice stops those runs during the supply
-ramp at ss_cold, and at tt and ff_hot they run into their time-outs, so the rows stand in
+`signoff run`. The whole-loop rows have no figure: ngspice stops some of those runs with a
+time step too small and the others run into their time-outs, so the rows stand in
 signoff/pending with the reason (see the design failures note). Diagnostic runs, which never
 stand for a row, complete with gate tunnelling off and 1 fF from every node to ground (`make
 diag CSHUNT=1e-15`): with the slip guard connected, the dc error was 0.003 FS at −0.8, 0 and
@@ -90,8 +90,8 @@ While designing, one bench at one corner:
 
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
-`make test` ends with SIGNOFF OPEN and takes over an hour on 8 cores, above the aim of 30
-minutes: the whole-loop runs stop during the supply ramp at ss_cold, but at tt and ff_hot they
+`make test` ended with SIGNOFF OPEN after about 90 minutes on 8 cores in a clean clone, above
+the aim of 30 minutes: of the whole-loop runs, those that ngspice does not stop with a time step too small
 run into their time-outs (30 minutes for dc and step, 60 for the ramp), because with the
 tolerances that the slip guard needs a running clock costs about 110 CPU s. The quantizer and
 re-arm benches take 11 to 18 CPU minutes a corner. `make test` also runs the SAFF divergence reproducer twelve times
