@@ -16,7 +16,8 @@ from pathlib import Path
 import subprocess
 import sys
 
-from golvec.sim import ROOT, diagnostic_models, header, run_deck
+from golvec.loop import Loop
+from golvec.sim import ROOT, absolute_includes, diagnostic_models, header, run_deck
 
 CORNERS = {"tt": ("tt", 27, 1.2), "ss_cold": ("ss", -10, 1.08), "ff_hot": ("ff", 70, 1.32)}
 RUNS = {"dc_n08": ("dc", {"vin_fs": -0.8}), "dc_0": ("dc", {"vin_fs": 0.0}),
@@ -32,7 +33,6 @@ BEAT_RUNS = ("beat", "beat_noguard")
 # input network, and run the dc deck at 0 FS for 128 clocks after the release.
 # beat_noguard also ties the guard's forces inactive in the run's copy of the quantizer.
 K_S_TT = 24.5e6        # ring bench at tt
-C_F = 120e-12          # input network
 BEAT_CLOCKS = 14 + 128
 BEAT_WIDTH = 200e-9
 DEFAULT = ("dc_n08", "dc_0", "dc_p08", "step", "ramp")
@@ -62,7 +62,8 @@ def deck_for(bench, corner, models, params, cshunt=None):
 def beat_netlist(run_folder, guard):
     """Copy of the channel netlist with the beat-lock current pulse across C_f."""
     spice = ROOT / "spice"
-    amps = C_F * 2.56e6 / K_S_TT / BEAT_WIDTH
+    loop = Loop()
+    amps = loop.C_f * loop.fs / K_S_TT / BEAT_WIDTH
     pvg = (spice / "pvg.spice").read_text()
     pulse = (f"ibeat cfn cfp pulse(0 {amps:.4g} {{15.5*tclk + 20n}} 1n 1n {BEAT_WIDTH:g} 1) "
              "$ diagnostic only: puts fs/K_s on C_f\n.ends pvg")
@@ -73,13 +74,10 @@ def beat_netlist(run_folder, guard):
                                r"\1 vss vdd ", quant, flags=re.MULTILINE)
         if count != 16:
             raise ValueError("quantizer output gates not found")
-    quant = re.sub(r"^(\.include\s+)(\S+)", lambda m: m.group(1) + str(spice / m.group(2)),
-                   quant, flags=re.MULTILINE)
-    (run_folder / "quant.spice").write_text(quant)
+    (run_folder / "quant.spice").write_text(absolute_includes(quant, lambda name: spice))
     top = (spice / "golvec.spice").read_text()
     local = ("pvg.spice", "quant.spice")
-    top = re.sub(r"^(\.include\s+)(\S+)", lambda m: m.group(1) + str(
-        (run_folder if m.group(2) in local else spice) / m.group(2)), top, flags=re.MULTILINE)
+    top = absolute_includes(top, lambda name: run_folder if name in local else spice)
     (run_folder / "golvec.spice").write_text(top)
     return run_folder / "golvec.spice"
 

@@ -25,6 +25,13 @@ def kit_models():
     return kit_ngspice() / "models"
 
 
+def absolute_includes(text, folder_of):
+    """Make every .include line absolute: folder_of(name) gives the folder of each file."""
+    return re.sub(r"^(\s*\.include\s+)(\S+)",
+                  lambda m: m.group(1) + str(Path(folder_of(m.group(2))) / m.group(2)),
+                  text, flags=re.MULTILINE | re.IGNORECASE)
+
+
 def diagnostic_models(folder):
     """Copy of the kit's low-voltage MOS library with gate tunnelling switched off.
 
@@ -40,8 +47,7 @@ def diagnostic_models(folder):
             text, count = SWIGATE.subn(r"\g<1>0.0", text)
             if count == 0:
                 raise ValueError("swigate not found in the kit's MOS parameters")
-        text = re.sub(r"^(\s*\.include\s+)(\S+)", lambda m: m.group(1) + str(folder / m.group(2)),
-                      text, flags=re.MULTILINE | re.IGNORECASE)
+        text = absolute_includes(text, lambda name: folder)
         (folder / name).write_text(text)
     return folder
 
