@@ -21,11 +21,19 @@ rvcm vcm_source vcm 10k
 vclk clk_source 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2 - 100p} {tclk})
 rclk clk_source clk 1k
 
-* RESET, released on the falling clock edge after 14 clocks. The bias settles within 7.0 to
-* 8.9 us of the supply ramp (startup bench), so it has settled when the measured window opens,
-* 16 clocks after the release (12.3 us).
-vrst rst_source 0 pwl(0 0 {14*tclk} 0 {14*tclk + 100p} {vdd})
+* RESET
+* rst_n rises on the falling clock edge after hold clocks, and the synchronizer releases the core
+* 1.5 clocks later. The bias settles within 1 % by 6.5 us after the end of the 1 us supply ramp at
+* ss_cold, the slowest corner (startup bench), so 28 held clocks put rst_n at 10.9 us, 3.5 us
+* after the slowest settling, and the core is released at 11.5 us.
+.param hold = 28
+vrst rst_source 0 pwl(0 0 {hold*tclk} 0 {hold*tclk + 100p} {vdd})
 rrst rst_source rst_n 1k
+
+* WINDOW TIMES
+* t_window opens the 64 measured clocks after the 16 settling clocks, counted from the clock
+* edge that releases the core.
+.csparam t_window = {(hold + 17.5)*tclk}
 
 * ELECTRODES, 100 ohm each
 rsp inp vinp 100

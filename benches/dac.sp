@@ -1,4 +1,5 @@
 DAC units with the real bias: unit current, full-scale balance, switch charge, supply current and noise
+.include spice/vcoint.spice
 .include spice/bias.spice
 .include spice/dac.spice
 
@@ -70,9 +71,22 @@ rboff vboffs vboff 1k
 vlkp lkp 0 0.6
 vlkn lkn 0 0.6
 
-* IBIAS LOAD, stand-in for the transconductor bias diode
-vib ibias ibd 0
-xload ibd ibd 0 0 sg13_lv_nmos w=2u l=4u
+* IBIAS LOAD
+* The transconductor and its held rings take ibias as in the channel, with their own inputs at the
+* common mode through 12 kohm, so they add nothing to the DAC currents.
+vib ibias ibiascore 0
+cwibias ibiascore 0 10f          $ estimate: bias line to the core, as in the channel
+vcmg vcmg 0 0.6
+rgp vcmg gmp 12k
+rgn vcmg gmn 12k
+rcm vcmg vcm 10k
+rrst vdd rst 1k
+xcore gmp gmn vcm ibiascore rst php0 php1 php2 php3 php4 php5 php6 php7 php8 php9 php10 php11 php12 php13 php14 php15 phpb0 phpb1 phpb2 phpb3 phpb4 phpb5 phpb6 phpb7 phpb8 phpb9 phpb10 phpb11 phpb12 phpb13 phpb14 phpb15 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 phn8 phn9 phn10 phn11 phn12 phn13 phn14 phn15 phnb0 phnb1 phnb2 phnb3 phnb4 phnb5 phnb6 phnb7 phnb8 phnb9 phnb10 phnb11 phnb12 phnb13 phnb14 phnb15 vdd 0 vcoint
+
+* STARTING POINT
+* The bias block also has a dead state. The noise run solves its own operating point from scratch,
+* so every operating point is started near the running one.
+.nodeset v(vbp)=0.6 v(vbpc)=0.5 v(vbn)=0.44 v(vbnc)=0.46 v(xbias.x)=0.32 v(xbias.kick)=0
 
 .control
 tran 1n 11u 0 5n
@@ -99,7 +113,9 @@ let ilk = i(vlkp)
 meas tran leak avg ilk from=1.5u to=2u
 let iu_na = (i8 - i9)/2/1n
 let iu_fs_na = (i0 - i16)/32/1n
-let fs_balance_pct = 100*(i0 + i16)/(i0 - i16)
+* i0 is the source current of all 16 units and -i16 their sink current, so this is the
+* source-to-sink mismatch relative to the mean unit current, positive for a stronger source.
+let fs_balance_pct = 200*(i0 + i16)/(i0 - i16)
 let code8_na = i8/1n
 let q_off_fc = (qoff - ia*0.01u - ib*0.6u)/1f
 let q_on_fc = (qon - ib*0.01u - ia*0.6u)/1f

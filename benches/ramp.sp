@@ -4,10 +4,11 @@ Golvec whole loop, ramp from -0.8 FS to +0.8 FS
 
 * INPUT
 * 16 clocks at -0.8 FS after the release, then 128 clocks of ramp
-vinp inp 0 pwl(0 0.52 1.2305e-05 0.52 6.2305e-05 0.68)
-vinn inn 0 pwl(0 0.68 1.2305e-05 0.68 6.2305e-05 0.52)
+.param tramp = {(hold + 17.5)*tclk}
+vinp inp 0 pwl(0 0.52 {tramp} 0.52 {tramp + 128*tclk} 0.68)
+vinn inn 0 pwl(0 0.68 {tramp} 0.68 {tramp + 128*tclk} 0.52)
 
-.tran 1n {160*tclk} 0 5n
+.tran 1n {(hold + 146)*tclk} 0 5n
 
 .control
 set wr_singlescale

@@ -1,12 +1,14 @@
-"""Whole-loop diagnostic runs with gate tunnelling switched off.
+"""Complete whole-loop runs outside signoff, and diagnostic runs with gate tunnelling off.
 
 Run as `python3 -m golvec.diag [dc_n08 dc_0 dc_p08 step ramp overload beat
-beat_noguard] [--corner tt] [--cshunt FARAD]`; without names it runs the first
-five. The decks are the sign-off decks, run by ngspice directly on a copy of the
-kit's low-voltage MOS library that differs only in swigate. With
+beat_noguard] [--corner tt] [--cshunt FARAD] [--kit]`; without names it runs the
+first five. The decks are the sign-off decks, run by ngspice directly with no
+time-out. By default they run on a copy of the kit's low-voltage MOS library
+that differs only in swigate; with --kit they run on the kit as installed. With
 --cshunt the deck also gets ngspice's cshunt option, a capacitor of that value
-from every node to ground, which the sign-off decks do not have. The figures
-are diagnostics of the circuit's function and never stand for a row.
+from every node to ground, which the sign-off decks do not have. Figures of
+runs with gate tunnelling off or with cshunt are diagnostics of the circuit's
+function and never stand for a row.
 """
 
 from concurrent.futures import ThreadPoolExecutor
@@ -33,17 +35,19 @@ BEAT_RUNS = ("beat", "beat_noguard")
 # input network, and run the dc deck at 0 FS for 128 clocks after the release.
 # beat_noguard also ties the guard's forces inactive in the run's copy of the quantizer.
 K_S_TT = 24.5e6        # ring bench at tt
-BEAT_CLOCKS = 14 + 128
+BEAT_CLOCKS = 128
 BEAT_WIDTH = 200e-9
 DEFAULT = ("dc_n08", "dc_0", "dc_p08", "step", "ramp")
 
 
-def settings(cshunt):
-    """What the diagnostic runs change against the sign-off decks, for titles and reports."""
-    return "gate tunnelling off" + ("" if cshunt is None else f", cshunt {cshunt:g} F")
+def settings(cshunt, kit=False):
+    """What the runs change against the sign-off decks, for titles and reports."""
+    models = "kit as installed" if kit else "gate tunnelling off"
+    return models + ("" if cshunt is None else f", cshunt {cshunt:g} F")
 
 
 def deck_for(bench, corner, models, params, cshunt=None):
+    """The sign-off deck with absolute includes and the corner's header; models None is the kit."""
     process, temp, vdd = CORNERS[corner]
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     body = []
@@ -55,7 +59,7 @@ def deck_for(bench, corner, models, params, cshunt=None):
     head = header(process, models=models, temp=temp, vdd=vdd, params=params)
     if cshunt is not None:
         head += f".option cshunt={cshunt:g}\n"
-    title = f"{lines[0]} (diagnostic, {settings(cshunt)})"
+    title = f"{lines[0]} ({settings(cshunt, models is None)}, no time-out)"
     return "\n".join([title, head.rstrip()] + body) + "\n"
 
 
@@ -65,7 +69,7 @@ def beat_netlist(run_folder, guard):
     loop = Loop()
     amps = loop.C_f * loop.fs / K_S_TT / BEAT_WIDTH
     pvg = (spice / "pvg.spice").read_text()
-    pulse = (f"ibeat cfn cfp pulse(0 {amps:.4g} {{15.5*tclk + 20n}} 1n 1n {BEAT_WIDTH:g} 1) "
+    pulse = (f"ibeat cfn cfp pulse(0 {amps:.4g} {{(hold + 1.5)*tclk + 20n}} 1n 1n {BEAT_WIDTH:g} 1) "
              "$ diagnostic only: puts fs/K_s on C_f\n.ends pvg")
     (run_folder / "pvg.spice").write_text(pvg.replace(".ends pvg", pulse))
     quant = (spice / "quant.spice").read_text()
@@ -90,7 +94,8 @@ def run_one(name, corner, models, folder, cshunt=None):
         run_folder.mkdir(parents=True, exist_ok=True)
         top = beat_netlist(run_folder, guard=name == "beat")
         for old, new in ((f".include {ROOT / 'spice' / 'golvec.spice'}", f".include {top}"),
-                         (".tran 1n {96*tclk} 0 5n", f".tran 1n {{{BEAT_CLOCKS}*tclk}} 0 5n")):
+                         (".tran 1n {(hold + 82)*tclk} 0 5n",
+                          f".tran 1n {{(hold + {BEAT_CLOCKS})*tclk}} 0 5n")):
             if old not in deck:
                 raise ValueError(f"dc deck has no line {old!r}")
             deck = deck.replace(old, new)
@@ -111,6 +116,8 @@ def run_one(name, corner, models, folder, cshunt=None):
 
 def main(argv):
     corner, cshunt = "tt", None
+    kit = "--kit" in argv
+    argv = [arg for arg in argv if arg != "--kit"]
     if "--corner" in argv:
         corner = argv[argv.index("--corner") + 1]
         argv = [arg for arg in argv if arg not in ("--corner", corner)]
@@ -122,11 +129,14 @@ def main(argv):
     unknown = [name for name in names if name not in RUNS]
     if unknown:
         raise SystemExit(f"unknown runs {unknown}, known: {list(RUNS)}")
-    folder = ROOT / "build" / ("diag" if cshunt is None else "diag_cshunt")
-    models = diagnostic_models(folder / "models")
+    folder = ROOT / "build" / ("full" if kit else "diag")
+    if cshunt is not None:
+        folder = folder.with_name(folder.name + "_cshunt")
+    models = None if kit else diagnostic_models(folder / "models")
     with ThreadPoolExecutor(max_workers=len(names)) as pool:
         results = list(pool.map(lambda name: run_one(name, corner, models, folder, cshunt), names))
-    print(f"diagnostic runs at {corner}, {settings(cshunt)}, not for any row")
+    use = "complete runs" if kit and cshunt is None else "diagnostic runs, not for any row"
+    print(f"whole-loop runs at {corner}, {settings(cshunt, kit)}: {use}")
     for name, figures in results:
         for figure in figures:
             print(f"{name}: {figure}")
