@@ -41,8 +41,10 @@ glna ring ina ring ina 30u                       ; stand-in for ring N
 xdaca dlo dlo dlo dlo dlo dlo dlo dlo dhi dhi dhi dhi dhi dhi dhi dhi
 + pvgpa pvgna vbp vbpc vbn vbnc vdd 0 dac
 
-* WITHOUT THE DAC, the transconductor bias comes from a noiseless bench current
-iba vdd ibiasb 1.067u
+* WITHOUT THE DAC
+* This copy has its own bias block, whose DAC bias outputs stay unloaded.
+rrefb vrefr vrefb 10k
+xbiasb vrefb vbpb vbpcb vbnb vbncb ibiasb vdd 0 bias
 rspb inps inpb 100
 rsnb inns innb 100
 xpvgb inpb innb pvgpb pvgnb rstlo vdd 0 pvg

@@ -1,5 +1,7 @@
 Golvec VCO integrator core: ring frequency, gain, hold pattern and start-up
 .include spice/vcoint.spice
+.include spice/bias.spice
+.include spice/dac.spice
 
 .param trel=0.5u vhold={vdd} cm=0.6
 vdd vdd 0 {vdd}
@@ -17,20 +19,33 @@ rsn sn pvgn 12k
 vcms vcms 0 0.6
 rcm vcms vcm 10k
 
-* BIAS
-* Stand-in for the bias block, which sources twice vref/R_bias into ibias. R_bias is an rppd
-* replica of 600 kohm, so ibias follows the resistor corner as it will in the channel.
-vref vref 0 0.32
-xrbias vref rbias 0 rppd w=0.5u l=1181u b=0
-vrbias rbias 0 0
-fbias 0 ibias vrbias 2
+* BIAS AND DAC
+* ibias comes from the bias block, with vref through 10 kohm as in the channel. The DAC stands at
+* code 8 on the PVG nodes, so every bias output carries the channel's load. vibias only reads the
+* current.
+vrefs vrefr 0 0.32
+rref vrefr vref 10k
+crefpin vref 0 1p                $ estimate: reference pin and its wire
+xbias vref vbp vbpc vbn vbnc ibiasout vdd 0 bias
+vibias ibiasout ibias 0
+cwibias ibias 0 10f              $ estimate: bias line to the core, as in the channel
+rdl dlo 0 1k
+rdh vdd dhi 1k
+xdac dhi dhi dhi dhi dhi dhi dhi dhi dlo dlo dlo dlo dlo dlo dlo dlo
++ pvgp pvgn vbp vbpc vbn vbnc vdd 0 dac
+
+* OPERATING POINT GUESS
+* The bias nodes start from a guess near their solution. Without it ngspice found no operating
+* point at ss_cold with cm at 0.58 V, where gmin and source stepping both failed.
+.nodeset v(vbp)={vdd-0.62} v(vbpc)={vdd-0.72} v(vbn)=0.46 v(vbnc)=0.48 v(ibias)=0.46
 
 * RESET
 vrst rstd 0 pwl(0 {vhold} {trel} {vhold} {trel+100p} 0)
 rrst rstd rst 1k
 
 * CORE
-xdut pvgp pvgn vcm ibias rst php0 php1 php2 php3 php4 php5 php6 php7 php8 php9 php10 php11 php12 php13 php14 php15 phpb0 phpb1 phpb2 phpb3 phpb4 phpb5 phpb6 phpb7 phpb8 phpb9 phpb10 phpb11 phpb12 phpb13 phpb14 phpb15 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 phn8 phn9 phn10 phn11 phn12 phn13 phn14 phn15 phnb0 phnb1 phnb2 phnb3 phnb4 phnb5 phnb6 phnb7 phnb8 phnb9 phnb10 phnb11 phnb12 phnb13 phnb14 phnb15 vdd 0 vcoint
+xdut pvgp pvgn vcm ibias rst php0 php1 php2 php3 php4 php5 php6 php7 php8 php9 php10 php11 php12 php13 php14 php15 phpb0 phpb1 phpb2 phpb3 phpb4 phpb5 phpb6 phpb7 phpb8 phpb9 phpb10 phpb11 phpb12 phpb13 phpb14 phpb15 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 phn8 phn9 phn10 phn11 phn12 phn13 phn14 phn15 phnb0 phnb1 phnb2 phnb3 phnb4 phnb5 phnb6 phnb7 phnb8 phnb9 phnb10 phnb11 phnb12 phnb13 phnb14 phnb15 vddcore 0 vcoint
+vcore vdd vddcore 0
 
 * QUANTIZER INPUT LOAD
 * One sense-amplifier input gate on every phase, and the slip-guard tap converter on stage 8.
@@ -119,7 +134,7 @@ xgphnb8 0 phnb8 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 .control
 save php0 php1 php2 php3 php4 php5 php6 php7 php8 php9 php10 php11 php12 php13 php14 php15 phpb0 phpb1 phpb2 phpb3 phpb4 phpb5 phpb6 phpb7 phpb8 phpb9 phpb10 phpb11 phpb12 phpb13 phpb14 phpb15
 save phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 phn8 phn9 phn10 phn11 phn12 phn13 phn14 phn15 phnb0 phnb1 phnb2 phnb3 phnb4 phnb5 phnb6 phnb7 phnb8 phnb9 phnb10 phnb11 phnb12 phnb13 phnb14 phnb15
-save pvgp pvgn vdd#branch vrbias#branch xdut.ip xdut.in xdut.xgm.sp xdut.xgm.sn xdut.xgm.sr xdut.xgm.com
+save pvgp pvgn vdd#branch vibias#branch vcore#branch xdut.ip xdut.in xdut.xgm.sp xdut.xgm.sn xdut.xgm.sr xdut.xgm.com
 
 * The first run is at the nominal input common mode, the next two move it by -20 and +20 mV.
 foreach cmval 0.6 0.58 0.62
@@ -188,10 +203,14 @@ foreach cmval 0.6 0.58 0.62
     echo "lead_settled_turns = $&lead_settled_turns"
 
 * SUPPLY CURRENT AND OPERATING POINT
-    meas tran idd_avg avg i(vdd) from=0.9u to=2.6u
-    let idd_ua = -idd_avg*1e6
-    let ibias_ua = 2e6*i(vrbias)[0]
+    meas tran idd_avg avg i(vcore) from=0.9u to=2.6u
+    meas tran idd_all_avg avg i(vdd) from=0.9u to=2.6u
+    let idd_ua = idd_avg*1e6
+    let bias_dac_idd_ua = -idd_all_avg*1e6 - idd_ua
+    meas tran ibias_avg avg i(vibias) from=0.9u to=2.6u
+    let ibias_ua = ibias_avg*1e6
     echo "idd_ua = $&idd_ua"
+    echo "bias_dac_idd_ua = $&bias_dac_idd_ua"
     echo "ibias_ua = $&ibias_ua"
 
 * HALF AND REPLICA CURRENTS, from the drops across their equal R_s
