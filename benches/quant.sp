@@ -10,9 +10,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * CLOCK AND RESET
-vclk clk_source 0 pulse(0 {vdd} 99.9500n 100p 100p 195.2125n 390.6250n)
+vclk clk_source 0 pulse(0 {vdd} 19.9500n 100p 100p 195.2125n 390.6250n)
 rclk clk_source clk 1k
-vrst rst_source 0 pwl(0 0 300n 0 300.1n {vdd})
+vrst rst_source 0 pwl(0 0 10n 0 10.1n {vdd})
 rrst rst_source rst_n 1k
 
 * SIMULATOR
@@ -26,75 +26,75 @@ rrst rst_source rst_n 1k
 * the clock edge that ends reset. Ring P then runs at 38/32 turns per clock, so
 * every sample falls midway between two stage crossings, 2 ns clear of the
 * 6 ns edges.
-vp0 sp0 0 pulse({vdd} {vlow} 965.6266n 6n 6n 158.4737n 328.9474n)
-vpb0 spb0 0 pulse({vlow} {vdd} 965.6266n 6n 6n 158.4737n 328.9474n)
-vp1 sp1 0 pulse({vlow} {vdd} 975.9062n 6n 6n 158.4737n 328.9474n)
-vpb1 spb1 0 pulse({vdd} {vlow} 975.9062n 6n 6n 158.4737n 328.9474n)
-vp2 sp2 0 pulse({vdd} {vlow} 986.1859n 6n 6n 158.4737n 328.9474n)
-vpb2 spb2 0 pulse({vlow} {vdd} 986.1859n 6n 6n 158.4737n 328.9474n)
-vp3 sp3 0 pulse({vlow} {vdd} 996.4655n 6n 6n 158.4737n 328.9474n)
-vpb3 spb3 0 pulse({vdd} {vlow} 996.4655n 6n 6n 158.4737n 328.9474n)
-vp4 sp4 0 pulse({vdd} {vlow} 1006.7451n 6n 6n 158.4737n 328.9474n)
-vpb4 spb4 0 pulse({vlow} {vdd} 1006.7451n 6n 6n 158.4737n 328.9474n)
-vp5 sp5 0 pulse({vlow} {vdd} 1017.0247n 6n 6n 158.4737n 328.9474n)
-vpb5 spb5 0 pulse({vdd} {vlow} 1017.0247n 6n 6n 158.4737n 328.9474n)
-vp6 sp6 0 pulse({vdd} {vlow} 1027.3043n 6n 6n 158.4737n 328.9474n)
-vpb6 spb6 0 pulse({vlow} {vdd} 1027.3043n 6n 6n 158.4737n 328.9474n)
-vp7 sp7 0 pulse({vlow} {vdd} 1037.5839n 6n 6n 158.4737n 328.9474n)
-vpb7 spb7 0 pulse({vdd} {vlow} 1037.5839n 6n 6n 158.4737n 328.9474n)
-vp8 sp8 0 pulse({vlow} {vdd} 883.3898n 6n 6n 158.4737n 328.9474n)
-vpb8 spb8 0 pulse({vdd} {vlow} 883.3898n 6n 6n 158.4737n 328.9474n)
-vp9 sp9 0 pulse({vdd} {vlow} 893.6694n 6n 6n 158.4737n 328.9474n)
-vpb9 spb9 0 pulse({vlow} {vdd} 893.6694n 6n 6n 158.4737n 328.9474n)
-vp10 sp10 0 pulse({vlow} {vdd} 903.9490n 6n 6n 158.4737n 328.9474n)
-vpb10 spb10 0 pulse({vdd} {vlow} 903.9490n 6n 6n 158.4737n 328.9474n)
-vp11 sp11 0 pulse({vdd} {vlow} 914.2286n 6n 6n 158.4737n 328.9474n)
-vpb11 spb11 0 pulse({vlow} {vdd} 914.2286n 6n 6n 158.4737n 328.9474n)
-vp12 sp12 0 pulse({vlow} {vdd} 924.5082n 6n 6n 158.4737n 328.9474n)
-vpb12 spb12 0 pulse({vdd} {vlow} 924.5082n 6n 6n 158.4737n 328.9474n)
-vp13 sp13 0 pulse({vdd} {vlow} 934.7878n 6n 6n 158.4737n 328.9474n)
-vpb13 spb13 0 pulse({vlow} {vdd} 934.7878n 6n 6n 158.4737n 328.9474n)
-vp14 sp14 0 pulse({vlow} {vdd} 945.0674n 6n 6n 158.4737n 328.9474n)
-vpb14 spb14 0 pulse({vdd} {vlow} 945.0674n 6n 6n 158.4737n 328.9474n)
-vp15 sp15 0 pulse({vdd} {vlow} 955.3470n 6n 6n 158.4737n 328.9474n)
-vpb15 spb15 0 pulse({vlow} {vdd} 955.3470n 6n 6n 158.4737n 328.9474n)
+vp0 sp0 0 pulse({vdd} {vlow} 495.0016n 6n 6n 158.4737n 328.9474n)
+vpb0 spb0 0 pulse({vlow} {vdd} 495.0016n 6n 6n 158.4737n 328.9474n)
+vp1 sp1 0 pulse({vlow} {vdd} 505.2812n 6n 6n 158.4737n 328.9474n)
+vpb1 spb1 0 pulse({vdd} {vlow} 505.2812n 6n 6n 158.4737n 328.9474n)
+vp2 sp2 0 pulse({vdd} {vlow} 515.5609n 6n 6n 158.4737n 328.9474n)
+vpb2 spb2 0 pulse({vlow} {vdd} 515.5609n 6n 6n 158.4737n 328.9474n)
+vp3 sp3 0 pulse({vlow} {vdd} 525.8405n 6n 6n 158.4737n 328.9474n)
+vpb3 spb3 0 pulse({vdd} {vlow} 525.8405n 6n 6n 158.4737n 328.9474n)
+vp4 sp4 0 pulse({vdd} {vlow} 536.1201n 6n 6n 158.4737n 328.9474n)
+vpb4 spb4 0 pulse({vlow} {vdd} 536.1201n 6n 6n 158.4737n 328.9474n)
+vp5 sp5 0 pulse({vlow} {vdd} 546.3997n 6n 6n 158.4737n 328.9474n)
+vpb5 spb5 0 pulse({vdd} {vlow} 546.3997n 6n 6n 158.4737n 328.9474n)
+vp6 sp6 0 pulse({vdd} {vlow} 556.6793n 6n 6n 158.4737n 328.9474n)
+vpb6 spb6 0 pulse({vlow} {vdd} 556.6793n 6n 6n 158.4737n 328.9474n)
+vp7 sp7 0 pulse({vlow} {vdd} 566.9589n 6n 6n 158.4737n 328.9474n)
+vpb7 spb7 0 pulse({vdd} {vlow} 566.9589n 6n 6n 158.4737n 328.9474n)
+vp8 sp8 0 pulse({vlow} {vdd} 412.7648n 6n 6n 158.4737n 328.9474n)
+vpb8 spb8 0 pulse({vdd} {vlow} 412.7648n 6n 6n 158.4737n 328.9474n)
+vp9 sp9 0 pulse({vdd} {vlow} 423.0444n 6n 6n 158.4737n 328.9474n)
+vpb9 spb9 0 pulse({vlow} {vdd} 423.0444n 6n 6n 158.4737n 328.9474n)
+vp10 sp10 0 pulse({vlow} {vdd} 433.3240n 6n 6n 158.4737n 328.9474n)
+vpb10 spb10 0 pulse({vdd} {vlow} 433.3240n 6n 6n 158.4737n 328.9474n)
+vp11 sp11 0 pulse({vdd} {vlow} 443.6036n 6n 6n 158.4737n 328.9474n)
+vpb11 spb11 0 pulse({vlow} {vdd} 443.6036n 6n 6n 158.4737n 328.9474n)
+vp12 sp12 0 pulse({vlow} {vdd} 453.8832n 6n 6n 158.4737n 328.9474n)
+vpb12 spb12 0 pulse({vdd} {vlow} 453.8832n 6n 6n 158.4737n 328.9474n)
+vp13 sp13 0 pulse({vdd} {vlow} 464.1628n 6n 6n 158.4737n 328.9474n)
+vpb13 spb13 0 pulse({vlow} {vdd} 464.1628n 6n 6n 158.4737n 328.9474n)
+vp14 sp14 0 pulse({vlow} {vdd} 474.4424n 6n 6n 158.4737n 328.9474n)
+vpb14 spb14 0 pulse({vdd} {vlow} 474.4424n 6n 6n 158.4737n 328.9474n)
+vp15 sp15 0 pulse({vdd} {vlow} 484.7220n 6n 6n 158.4737n 328.9474n)
+vpb15 spb15 0 pulse({vlow} {vdd} 484.7220n 6n 6n 158.4737n 328.9474n)
 
 * RING N
 * Ring N runs at 41/32 turns per clock here and at 35/32 in the second run, so
 * the phase difference moves by exactly three code steps per clock and the
 * samples stay clear of its crossings.
-vn0 sn0 0 pulse({vlow} {vdd} 883.3898n 6n 6n 146.4390n 304.8780n)
-vnb0 snb0 0 pulse({vdd} {vlow} 883.3898n 6n 6n 146.4390n 304.8780n)
-vn1 sn1 0 pulse({vdd} {vlow} 892.9172n 6n 6n 146.4390n 304.8780n)
-vnb1 snb1 0 pulse({vlow} {vdd} 892.9172n 6n 6n 146.4390n 304.8780n)
-vn2 sn2 0 pulse({vlow} {vdd} 902.4447n 6n 6n 146.4390n 304.8780n)
-vnb2 snb2 0 pulse({vdd} {vlow} 902.4447n 6n 6n 146.4390n 304.8780n)
-vn3 sn3 0 pulse({vdd} {vlow} 911.9721n 6n 6n 146.4390n 304.8780n)
-vnb3 snb3 0 pulse({vlow} {vdd} 911.9721n 6n 6n 146.4390n 304.8780n)
-vn4 sn4 0 pulse({vlow} {vdd} 921.4996n 6n 6n 146.4390n 304.8780n)
-vnb4 snb4 0 pulse({vdd} {vlow} 921.4996n 6n 6n 146.4390n 304.8780n)
-vn5 sn5 0 pulse({vdd} {vlow} 931.0270n 6n 6n 146.4390n 304.8780n)
-vnb5 snb5 0 pulse({vlow} {vdd} 931.0270n 6n 6n 146.4390n 304.8780n)
-vn6 sn6 0 pulse({vlow} {vdd} 940.5544n 6n 6n 146.4390n 304.8780n)
-vnb6 snb6 0 pulse({vdd} {vlow} 940.5544n 6n 6n 146.4390n 304.8780n)
-vn7 sn7 0 pulse({vdd} {vlow} 950.0819n 6n 6n 146.4390n 304.8780n)
-vnb7 snb7 0 pulse({vlow} {vdd} 950.0819n 6n 6n 146.4390n 304.8780n)
-vn8 sn8 0 pulse({vlow} {vdd} 959.6093n 6n 6n 146.4390n 304.8780n)
-vnb8 snb8 0 pulse({vdd} {vlow} 959.6093n 6n 6n 146.4390n 304.8780n)
-vn9 sn9 0 pulse({vdd} {vlow} 969.1368n 6n 6n 146.4390n 304.8780n)
-vnb9 snb9 0 pulse({vlow} {vdd} 969.1368n 6n 6n 146.4390n 304.8780n)
-vn10 sn10 0 pulse({vlow} {vdd} 978.6642n 6n 6n 146.4390n 304.8780n)
-vnb10 snb10 0 pulse({vdd} {vlow} 978.6642n 6n 6n 146.4390n 304.8780n)
-vn11 sn11 0 pulse({vdd} {vlow} 988.1916n 6n 6n 146.4390n 304.8780n)
-vnb11 snb11 0 pulse({vlow} {vdd} 988.1916n 6n 6n 146.4390n 304.8780n)
-vn12 sn12 0 pulse({vlow} {vdd} 997.7191n 6n 6n 146.4390n 304.8780n)
-vnb12 snb12 0 pulse({vdd} {vlow} 997.7191n 6n 6n 146.4390n 304.8780n)
-vn13 sn13 0 pulse({vdd} {vlow} 1007.2465n 6n 6n 146.4390n 304.8780n)
-vnb13 snb13 0 pulse({vlow} {vdd} 1007.2465n 6n 6n 146.4390n 304.8780n)
-vn14 sn14 0 pulse({vlow} {vdd} 1016.7739n 6n 6n 146.4390n 304.8780n)
-vnb14 snb14 0 pulse({vdd} {vlow} 1016.7739n 6n 6n 146.4390n 304.8780n)
-vn15 sn15 0 pulse({vdd} {vlow} 1026.3014n 6n 6n 146.4390n 304.8780n)
-vnb15 snb15 0 pulse({vlow} {vdd} 1026.3014n 6n 6n 146.4390n 304.8780n)
+vn0 sn0 0 pulse({vlow} {vdd} 412.7648n 6n 6n 146.4390n 304.8780n)
+vnb0 snb0 0 pulse({vdd} {vlow} 412.7648n 6n 6n 146.4390n 304.8780n)
+vn1 sn1 0 pulse({vdd} {vlow} 422.2922n 6n 6n 146.4390n 304.8780n)
+vnb1 snb1 0 pulse({vlow} {vdd} 422.2922n 6n 6n 146.4390n 304.8780n)
+vn2 sn2 0 pulse({vlow} {vdd} 431.8197n 6n 6n 146.4390n 304.8780n)
+vnb2 snb2 0 pulse({vdd} {vlow} 431.8197n 6n 6n 146.4390n 304.8780n)
+vn3 sn3 0 pulse({vdd} {vlow} 441.3471n 6n 6n 146.4390n 304.8780n)
+vnb3 snb3 0 pulse({vlow} {vdd} 441.3471n 6n 6n 146.4390n 304.8780n)
+vn4 sn4 0 pulse({vlow} {vdd} 450.8746n 6n 6n 146.4390n 304.8780n)
+vnb4 snb4 0 pulse({vdd} {vlow} 450.8746n 6n 6n 146.4390n 304.8780n)
+vn5 sn5 0 pulse({vdd} {vlow} 460.4020n 6n 6n 146.4390n 304.8780n)
+vnb5 snb5 0 pulse({vlow} {vdd} 460.4020n 6n 6n 146.4390n 304.8780n)
+vn6 sn6 0 pulse({vlow} {vdd} 469.9294n 6n 6n 146.4390n 304.8780n)
+vnb6 snb6 0 pulse({vdd} {vlow} 469.9294n 6n 6n 146.4390n 304.8780n)
+vn7 sn7 0 pulse({vdd} {vlow} 479.4569n 6n 6n 146.4390n 304.8780n)
+vnb7 snb7 0 pulse({vlow} {vdd} 479.4569n 6n 6n 146.4390n 304.8780n)
+vn8 sn8 0 pulse({vlow} {vdd} 488.9843n 6n 6n 146.4390n 304.8780n)
+vnb8 snb8 0 pulse({vdd} {vlow} 488.9843n 6n 6n 146.4390n 304.8780n)
+vn9 sn9 0 pulse({vdd} {vlow} 498.5118n 6n 6n 146.4390n 304.8780n)
+vnb9 snb9 0 pulse({vlow} {vdd} 498.5118n 6n 6n 146.4390n 304.8780n)
+vn10 sn10 0 pulse({vlow} {vdd} 508.0392n 6n 6n 146.4390n 304.8780n)
+vnb10 snb10 0 pulse({vdd} {vlow} 508.0392n 6n 6n 146.4390n 304.8780n)
+vn11 sn11 0 pulse({vdd} {vlow} 517.5666n 6n 6n 146.4390n 304.8780n)
+vnb11 snb11 0 pulse({vlow} {vdd} 517.5666n 6n 6n 146.4390n 304.8780n)
+vn12 sn12 0 pulse({vlow} {vdd} 527.0941n 6n 6n 146.4390n 304.8780n)
+vnb12 snb12 0 pulse({vdd} {vlow} 527.0941n 6n 6n 146.4390n 304.8780n)
+vn13 sn13 0 pulse({vdd} {vlow} 536.6215n 6n 6n 146.4390n 304.8780n)
+vnb13 snb13 0 pulse({vlow} {vdd} 536.6215n 6n 6n 146.4390n 304.8780n)
+vn14 sn14 0 pulse({vlow} {vdd} 546.1489n 6n 6n 146.4390n 304.8780n)
+vnb14 snb14 0 pulse({vdd} {vlow} 546.1489n 6n 6n 146.4390n 304.8780n)
+vn15 sn15 0 pulse({vdd} {vlow} 555.6764n 6n 6n 146.4390n 304.8780n)
+vnb15 snb15 0 pulse({vlow} {vdd} 555.6764n 6n 6n 146.4390n 304.8780n)
 
 * RING OUTPUT IMPEDANCE STAND-IN
 rp0 sp0 php0 10k
@@ -215,17 +215,17 @@ let top = 0
 let bottom = 0
 
 * RING N FASTER
-tran 1n 2900n 0 5n
+tran 1n 2430n 0 5n
 let half = 0.5*v(vdd)
 let ones = (v(d0) gt half) + (v(d1) gt half) + (v(d2) gt half) + (v(d3) gt half) + (v(d4) gt half) + (v(d5) gt half) + (v(d6) gt half) + (v(d7) gt half) + (v(d8) gt half) + (v(d9) gt half) + (v(d10) gt half) + (v(d11) gt half) + (v(d12) gt half) + (v(d13) gt half) + (v(d14) gt half) + (v(d15) gt half)
 let forced = (v(xq.force_high_n) lt half) - (v(xq.force_low) gt half) + 1
 let code_errors = 0
 let guard_errors = 0
-compose want values 8 8 8 5 2 99 0 0
-compose expect values 1 1 1 1 1 9 0 0
+compose want values 8 8 5 2 99 0 0
+compose expect values 1 1 1 1 9 0 0
 let n = 0
-while n < 8
-  let t = 150n + n*390.625n
+while n < 7
+  let t = 70n + n*390.625n
   meas tran count find ones at=$&t
   meas tran level find forced at=$&t
   let w = want[n]
@@ -242,60 +242,60 @@ while n < 8
   end
   let n = n + 1
 end
-meas tran supply avg i(vdd) from=100n to=2900n
+meas tran supply avg i(vdd) from=30n to=2430n
 let current = -supply*1e6
 set code0 = "$&code_errors"
 set guard0 = "$&guard_errors"
 set current0 = "$&current"
-meas tran held find ones at=540.625n
+meas tran held find ones at=70n
 set held = "$&held"
 
 * RING N SLOWER
 let top = v(vdd)[0]
 let bottom = 1.375*top - 0.915
-alter @vn0[pulse] = [ $&bottom $&top 883.3898n 6n 6n 172.5714n 357.1429n ]
-alter @vnb0[pulse] = [ $&top $&bottom 883.3898n 6n 6n 172.5714n 357.1429n ]
-alter @vn1[pulse] = [ $&top $&bottom 894.5505n 6n 6n 172.5714n 357.1429n ]
-alter @vnb1[pulse] = [ $&bottom $&top 894.5505n 6n 6n 172.5714n 357.1429n ]
-alter @vn2[pulse] = [ $&bottom $&top 905.7112n 6n 6n 172.5714n 357.1429n ]
-alter @vnb2[pulse] = [ $&top $&bottom 905.7112n 6n 6n 172.5714n 357.1429n ]
-alter @vn3[pulse] = [ $&top $&bottom 916.8719n 6n 6n 172.5714n 357.1429n ]
-alter @vnb3[pulse] = [ $&bottom $&top 916.8719n 6n 6n 172.5714n 357.1429n ]
-alter @vn4[pulse] = [ $&bottom $&top 928.0327n 6n 6n 172.5714n 357.1429n ]
-alter @vnb4[pulse] = [ $&top $&bottom 928.0327n 6n 6n 172.5714n 357.1429n ]
-alter @vn5[pulse] = [ $&top $&bottom 939.1934n 6n 6n 172.5714n 357.1429n ]
-alter @vnb5[pulse] = [ $&bottom $&top 939.1934n 6n 6n 172.5714n 357.1429n ]
-alter @vn6[pulse] = [ $&bottom $&top 950.3541n 6n 6n 172.5714n 357.1429n ]
-alter @vnb6[pulse] = [ $&top $&bottom 950.3541n 6n 6n 172.5714n 357.1429n ]
-alter @vn7[pulse] = [ $&top $&bottom 961.5148n 6n 6n 172.5714n 357.1429n ]
-alter @vnb7[pulse] = [ $&bottom $&top 961.5148n 6n 6n 172.5714n 357.1429n ]
-alter @vn8[pulse] = [ $&bottom $&top 972.6755n 6n 6n 172.5714n 357.1429n ]
-alter @vnb8[pulse] = [ $&top $&bottom 972.6755n 6n 6n 172.5714n 357.1429n ]
-alter @vn9[pulse] = [ $&top $&bottom 983.8362n 6n 6n 172.5714n 357.1429n ]
-alter @vnb9[pulse] = [ $&bottom $&top 983.8362n 6n 6n 172.5714n 357.1429n ]
-alter @vn10[pulse] = [ $&bottom $&top 994.9969n 6n 6n 172.5714n 357.1429n ]
-alter @vnb10[pulse] = [ $&top $&bottom 994.9969n 6n 6n 172.5714n 357.1429n ]
-alter @vn11[pulse] = [ $&top $&bottom 1006.1577n 6n 6n 172.5714n 357.1429n ]
-alter @vnb11[pulse] = [ $&bottom $&top 1006.1577n 6n 6n 172.5714n 357.1429n ]
-alter @vn12[pulse] = [ $&bottom $&top 1017.3184n 6n 6n 172.5714n 357.1429n ]
-alter @vnb12[pulse] = [ $&top $&bottom 1017.3184n 6n 6n 172.5714n 357.1429n ]
-alter @vn13[pulse] = [ $&top $&bottom 1028.4791n 6n 6n 172.5714n 357.1429n ]
-alter @vnb13[pulse] = [ $&bottom $&top 1028.4791n 6n 6n 172.5714n 357.1429n ]
-alter @vn14[pulse] = [ $&bottom $&top 1039.6398n 6n 6n 172.5714n 357.1429n ]
-alter @vnb14[pulse] = [ $&top $&bottom 1039.6398n 6n 6n 172.5714n 357.1429n ]
-alter @vn15[pulse] = [ $&top $&bottom 1050.8005n 6n 6n 172.5714n 357.1429n ]
-alter @vnb15[pulse] = [ $&bottom $&top 1050.8005n 6n 6n 172.5714n 357.1429n ]
-tran 1n 2900n 0 5n
+alter @vn0[pulse] = [ $&bottom $&top 412.7648n 6n 6n 172.5714n 357.1429n ]
+alter @vnb0[pulse] = [ $&top $&bottom 412.7648n 6n 6n 172.5714n 357.1429n ]
+alter @vn1[pulse] = [ $&top $&bottom 423.9255n 6n 6n 172.5714n 357.1429n ]
+alter @vnb1[pulse] = [ $&bottom $&top 423.9255n 6n 6n 172.5714n 357.1429n ]
+alter @vn2[pulse] = [ $&bottom $&top 435.0862n 6n 6n 172.5714n 357.1429n ]
+alter @vnb2[pulse] = [ $&top $&bottom 435.0862n 6n 6n 172.5714n 357.1429n ]
+alter @vn3[pulse] = [ $&top $&bottom 446.2469n 6n 6n 172.5714n 357.1429n ]
+alter @vnb3[pulse] = [ $&bottom $&top 446.2469n 6n 6n 172.5714n 357.1429n ]
+alter @vn4[pulse] = [ $&bottom $&top 457.4077n 6n 6n 172.5714n 357.1429n ]
+alter @vnb4[pulse] = [ $&top $&bottom 457.4077n 6n 6n 172.5714n 357.1429n ]
+alter @vn5[pulse] = [ $&top $&bottom 468.5684n 6n 6n 172.5714n 357.1429n ]
+alter @vnb5[pulse] = [ $&bottom $&top 468.5684n 6n 6n 172.5714n 357.1429n ]
+alter @vn6[pulse] = [ $&bottom $&top 479.7291n 6n 6n 172.5714n 357.1429n ]
+alter @vnb6[pulse] = [ $&top $&bottom 479.7291n 6n 6n 172.5714n 357.1429n ]
+alter @vn7[pulse] = [ $&top $&bottom 490.8898n 6n 6n 172.5714n 357.1429n ]
+alter @vnb7[pulse] = [ $&bottom $&top 490.8898n 6n 6n 172.5714n 357.1429n ]
+alter @vn8[pulse] = [ $&bottom $&top 502.0505n 6n 6n 172.5714n 357.1429n ]
+alter @vnb8[pulse] = [ $&top $&bottom 502.0505n 6n 6n 172.5714n 357.1429n ]
+alter @vn9[pulse] = [ $&top $&bottom 513.2112n 6n 6n 172.5714n 357.1429n ]
+alter @vnb9[pulse] = [ $&bottom $&top 513.2112n 6n 6n 172.5714n 357.1429n ]
+alter @vn10[pulse] = [ $&bottom $&top 524.3719n 6n 6n 172.5714n 357.1429n ]
+alter @vnb10[pulse] = [ $&top $&bottom 524.3719n 6n 6n 172.5714n 357.1429n ]
+alter @vn11[pulse] = [ $&top $&bottom 535.5327n 6n 6n 172.5714n 357.1429n ]
+alter @vnb11[pulse] = [ $&bottom $&top 535.5327n 6n 6n 172.5714n 357.1429n ]
+alter @vn12[pulse] = [ $&bottom $&top 546.6934n 6n 6n 172.5714n 357.1429n ]
+alter @vnb12[pulse] = [ $&top $&bottom 546.6934n 6n 6n 172.5714n 357.1429n ]
+alter @vn13[pulse] = [ $&top $&bottom 557.8541n 6n 6n 172.5714n 357.1429n ]
+alter @vnb13[pulse] = [ $&bottom $&top 557.8541n 6n 6n 172.5714n 357.1429n ]
+alter @vn14[pulse] = [ $&bottom $&top 569.0148n 6n 6n 172.5714n 357.1429n ]
+alter @vnb14[pulse] = [ $&top $&bottom 569.0148n 6n 6n 172.5714n 357.1429n ]
+alter @vn15[pulse] = [ $&top $&bottom 580.1755n 6n 6n 172.5714n 357.1429n ]
+alter @vnb15[pulse] = [ $&bottom $&top 580.1755n 6n 6n 172.5714n 357.1429n ]
+tran 1n 2430n 0 5n
 let half = 0.5*v(vdd)
 let ones = (v(d0) gt half) + (v(d1) gt half) + (v(d2) gt half) + (v(d3) gt half) + (v(d4) gt half) + (v(d5) gt half) + (v(d6) gt half) + (v(d7) gt half) + (v(d8) gt half) + (v(d9) gt half) + (v(d10) gt half) + (v(d11) gt half) + (v(d12) gt half) + (v(d13) gt half) + (v(d14) gt half) + (v(d15) gt half)
 let forced = (v(xq.force_high_n) lt half) - (v(xq.force_low) gt half) + 1
 let code_errors = 0
 let guard_errors = 0
-compose want values 8 8 8 11 14 99 16 16
-compose expect values 1 1 1 1 1 9 2 2
+compose want values 8 8 11 14 99 16 16
+compose expect values 1 1 1 1 9 2 2
 let n = 0
-while n < 8
-  let t = 150n + n*390.625n
+while n < 7
+  let t = 70n + n*390.625n
   meas tran count find ones at=$&t
   meas tran level find forced at=$&t
   let w = want[n]
@@ -312,7 +312,7 @@ while n < 8
   end
   let n = n + 1
 end
-meas tran supply avg i(vdd) from=100n to=2900n
+meas tran supply avg i(vdd) from=30n to=2430n
 let current = -supply*1e6
 set code1 = "$&code_errors"
 set guard1 = "$&guard_errors"

@@ -20,79 +20,79 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * CLOCK AND RESET
-* rst_n rises at 300 ns, so rst falls on the clock edge at 881 ns.
+* rst_n rises at 50 ns, so rst falls on the clock edge at 491 ns.
 vclk clk_source 0 pulse(0 {vdd} 99.9500n 100p 100p 195.2125n 390.6250n)
 rclk clk_source clk 1k
-vrst rst_source 0 pwl(0 0 300n 0 300.1n {vdd})
+vrst rst_source 0 pwl(0 0 50n 0 50.1n {vdd})
 rrst rst_source rst_n 1k
 
 * RING P
-vp0 sp0 0 pulse({vdd} {vlow} 800.9110n 8n 8n 140.3680n 296.7359n)
-vpb0 spb0 0 pulse({vlow} {vdd} 800.9110n 8n 8n 140.3680n 296.7359n)
-vp1 sp1 0 pulse({vlow} {vdd} 810.1840n 8n 8n 140.3680n 296.7359n)
-vpb1 spb1 0 pulse({vdd} {vlow} 810.1840n 8n 8n 140.3680n 296.7359n)
-vp2 sp2 0 pulse({vdd} {vlow} 819.4570n 8n 8n 140.3680n 296.7359n)
-vpb2 spb2 0 pulse({vlow} {vdd} 819.4570n 8n 8n 140.3680n 296.7359n)
-vp3 sp3 0 pulse({vlow} {vdd} 828.7300n 8n 8n 140.3680n 296.7359n)
-vpb3 spb3 0 pulse({vdd} {vlow} 828.7300n 8n 8n 140.3680n 296.7359n)
-vp4 sp4 0 pulse({vdd} {vlow} 838.0030n 8n 8n 140.3680n 296.7359n)
-vpb4 spb4 0 pulse({vlow} {vdd} 838.0030n 8n 8n 140.3680n 296.7359n)
-vp5 sp5 0 pulse({vlow} {vdd} 847.2760n 8n 8n 140.3680n 296.7359n)
-vpb5 spb5 0 pulse({vdd} {vlow} 847.2760n 8n 8n 140.3680n 296.7359n)
-vp6 sp6 0 pulse({vdd} {vlow} 856.5490n 8n 8n 140.3680n 296.7359n)
-vpb6 spb6 0 pulse({vlow} {vdd} 856.5490n 8n 8n 140.3680n 296.7359n)
-vp7 sp7 0 pulse({vlow} {vdd} 865.8220n 8n 8n 140.3680n 296.7359n)
-vpb7 spb7 0 pulse({vdd} {vlow} 865.8220n 8n 8n 140.3680n 296.7359n)
-vp8 sp8 0 pulse({vlow} {vdd} 726.7270n 8n 8n 140.3680n 296.7359n)
-vpb8 spb8 0 pulse({vdd} {vlow} 726.7270n 8n 8n 140.3680n 296.7359n)
-vp9 sp9 0 pulse({vdd} {vlow} 736.0000n 8n 8n 140.3680n 296.7359n)
-vpb9 spb9 0 pulse({vlow} {vdd} 736.0000n 8n 8n 140.3680n 296.7359n)
-vp10 sp10 0 pulse({vlow} {vdd} 745.2730n 8n 8n 140.3680n 296.7359n)
-vpb10 spb10 0 pulse({vdd} {vlow} 745.2730n 8n 8n 140.3680n 296.7359n)
-vp11 sp11 0 pulse({vdd} {vlow} 754.5460n 8n 8n 140.3680n 296.7359n)
-vpb11 spb11 0 pulse({vlow} {vdd} 754.5460n 8n 8n 140.3680n 296.7359n)
-vp12 sp12 0 pulse({vlow} {vdd} 763.8190n 8n 8n 140.3680n 296.7359n)
-vpb12 spb12 0 pulse({vdd} {vlow} 763.8190n 8n 8n 140.3680n 296.7359n)
-vp13 sp13 0 pulse({vdd} {vlow} 773.0920n 8n 8n 140.3680n 296.7359n)
-vpb13 spb13 0 pulse({vlow} {vdd} 773.0920n 8n 8n 140.3680n 296.7359n)
-vp14 sp14 0 pulse({vlow} {vdd} 782.3650n 8n 8n 140.3680n 296.7359n)
-vpb14 spb14 0 pulse({vdd} {vlow} 782.3650n 8n 8n 140.3680n 296.7359n)
-vp15 sp15 0 pulse({vdd} {vlow} 791.6380n 8n 8n 140.3680n 296.7359n)
-vpb15 spb15 0 pulse({vlow} {vdd} 791.6380n 8n 8n 140.3680n 296.7359n)
+vp0 sp0 0 pulse({vdd} {vlow} 410.2860n 8n 8n 140.3680n 296.7359n)
+vpb0 spb0 0 pulse({vlow} {vdd} 410.2860n 8n 8n 140.3680n 296.7359n)
+vp1 sp1 0 pulse({vlow} {vdd} 419.5590n 8n 8n 140.3680n 296.7359n)
+vpb1 spb1 0 pulse({vdd} {vlow} 419.5590n 8n 8n 140.3680n 296.7359n)
+vp2 sp2 0 pulse({vdd} {vlow} 428.8320n 8n 8n 140.3680n 296.7359n)
+vpb2 spb2 0 pulse({vlow} {vdd} 428.8320n 8n 8n 140.3680n 296.7359n)
+vp3 sp3 0 pulse({vlow} {vdd} 438.1050n 8n 8n 140.3680n 296.7359n)
+vpb3 spb3 0 pulse({vdd} {vlow} 438.1050n 8n 8n 140.3680n 296.7359n)
+vp4 sp4 0 pulse({vdd} {vlow} 447.3780n 8n 8n 140.3680n 296.7359n)
+vpb4 spb4 0 pulse({vlow} {vdd} 447.3780n 8n 8n 140.3680n 296.7359n)
+vp5 sp5 0 pulse({vlow} {vdd} 456.6510n 8n 8n 140.3680n 296.7359n)
+vpb5 spb5 0 pulse({vdd} {vlow} 456.6510n 8n 8n 140.3680n 296.7359n)
+vp6 sp6 0 pulse({vdd} {vlow} 465.9240n 8n 8n 140.3680n 296.7359n)
+vpb6 spb6 0 pulse({vlow} {vdd} 465.9240n 8n 8n 140.3680n 296.7359n)
+vp7 sp7 0 pulse({vlow} {vdd} 475.1970n 8n 8n 140.3680n 296.7359n)
+vpb7 spb7 0 pulse({vdd} {vlow} 475.1970n 8n 8n 140.3680n 296.7359n)
+vp8 sp8 0 pulse({vlow} {vdd} 336.1020n 8n 8n 140.3680n 296.7359n)
+vpb8 spb8 0 pulse({vdd} {vlow} 336.1020n 8n 8n 140.3680n 296.7359n)
+vp9 sp9 0 pulse({vdd} {vlow} 345.3750n 8n 8n 140.3680n 296.7359n)
+vpb9 spb9 0 pulse({vlow} {vdd} 345.3750n 8n 8n 140.3680n 296.7359n)
+vp10 sp10 0 pulse({vlow} {vdd} 354.6480n 8n 8n 140.3680n 296.7359n)
+vpb10 spb10 0 pulse({vdd} {vlow} 354.6480n 8n 8n 140.3680n 296.7359n)
+vp11 sp11 0 pulse({vdd} {vlow} 363.9210n 8n 8n 140.3680n 296.7359n)
+vpb11 spb11 0 pulse({vlow} {vdd} 363.9210n 8n 8n 140.3680n 296.7359n)
+vp12 sp12 0 pulse({vlow} {vdd} 373.1940n 8n 8n 140.3680n 296.7359n)
+vpb12 spb12 0 pulse({vdd} {vlow} 373.1940n 8n 8n 140.3680n 296.7359n)
+vp13 sp13 0 pulse({vdd} {vlow} 382.4670n 8n 8n 140.3680n 296.7359n)
+vpb13 spb13 0 pulse({vlow} {vdd} 382.4670n 8n 8n 140.3680n 296.7359n)
+vp14 sp14 0 pulse({vlow} {vdd} 391.7400n 8n 8n 140.3680n 296.7359n)
+vpb14 spb14 0 pulse({vdd} {vlow} 391.7400n 8n 8n 140.3680n 296.7359n)
+vp15 sp15 0 pulse({vdd} {vlow} 401.0130n 8n 8n 140.3680n 296.7359n)
+vpb15 spb15 0 pulse({vlow} {vdd} 401.0130n 8n 8n 140.3680n 296.7359n)
 
 * RING N
-vn0 sn0 0 pulse({vdd} {vlow} 810.1840n 8n 8n 140.3680n 296.7359n)
-vnb0 snb0 0 pulse({vlow} {vdd} 810.1840n 8n 8n 140.3680n 296.7359n)
-vn1 sn1 0 pulse({vlow} {vdd} 819.4570n 8n 8n 140.3680n 296.7359n)
-vnb1 snb1 0 pulse({vdd} {vlow} 819.4570n 8n 8n 140.3680n 296.7359n)
-vn2 sn2 0 pulse({vdd} {vlow} 828.7300n 8n 8n 140.3680n 296.7359n)
-vnb2 snb2 0 pulse({vlow} {vdd} 828.7300n 8n 8n 140.3680n 296.7359n)
-vn3 sn3 0 pulse({vlow} {vdd} 838.0030n 8n 8n 140.3680n 296.7359n)
-vnb3 snb3 0 pulse({vdd} {vlow} 838.0030n 8n 8n 140.3680n 296.7359n)
-vn4 sn4 0 pulse({vdd} {vlow} 847.2760n 8n 8n 140.3680n 296.7359n)
-vnb4 snb4 0 pulse({vlow} {vdd} 847.2760n 8n 8n 140.3680n 296.7359n)
-vn5 sn5 0 pulse({vlow} {vdd} 856.5490n 8n 8n 140.3680n 296.7359n)
-vnb5 snb5 0 pulse({vdd} {vlow} 856.5490n 8n 8n 140.3680n 296.7359n)
-vn6 sn6 0 pulse({vdd} {vlow} 865.8220n 8n 8n 140.3680n 296.7359n)
-vnb6 snb6 0 pulse({vlow} {vdd} 865.8220n 8n 8n 140.3680n 296.7359n)
-vn7 sn7 0 pulse({vlow} {vdd} 875.0950n 8n 8n 140.3680n 296.7359n)
-vnb7 snb7 0 pulse({vdd} {vlow} 875.0950n 8n 8n 140.3680n 296.7359n)
-vn8 sn8 0 pulse({vlow} {vdd} 736.0000n 8n 8n 140.3680n 296.7359n)
-vnb8 snb8 0 pulse({vdd} {vlow} 736.0000n 8n 8n 140.3680n 296.7359n)
-vn9 sn9 0 pulse({vdd} {vlow} 745.2730n 8n 8n 140.3680n 296.7359n)
-vnb9 snb9 0 pulse({vlow} {vdd} 745.2730n 8n 8n 140.3680n 296.7359n)
-vn10 sn10 0 pulse({vlow} {vdd} 754.5460n 8n 8n 140.3680n 296.7359n)
-vnb10 snb10 0 pulse({vdd} {vlow} 754.5460n 8n 8n 140.3680n 296.7359n)
-vn11 sn11 0 pulse({vdd} {vlow} 763.8190n 8n 8n 140.3680n 296.7359n)
-vnb11 snb11 0 pulse({vlow} {vdd} 763.8190n 8n 8n 140.3680n 296.7359n)
-vn12 sn12 0 pulse({vlow} {vdd} 773.0920n 8n 8n 140.3680n 296.7359n)
-vnb12 snb12 0 pulse({vdd} {vlow} 773.0920n 8n 8n 140.3680n 296.7359n)
-vn13 sn13 0 pulse({vdd} {vlow} 782.3650n 8n 8n 140.3680n 296.7359n)
-vnb13 snb13 0 pulse({vlow} {vdd} 782.3650n 8n 8n 140.3680n 296.7359n)
-vn14 sn14 0 pulse({vlow} {vdd} 791.6380n 8n 8n 140.3680n 296.7359n)
-vnb14 snb14 0 pulse({vdd} {vlow} 791.6380n 8n 8n 140.3680n 296.7359n)
-vn15 sn15 0 pulse({vdd} {vlow} 800.9110n 8n 8n 140.3680n 296.7359n)
-vnb15 snb15 0 pulse({vlow} {vdd} 800.9110n 8n 8n 140.3680n 296.7359n)
+vn0 sn0 0 pulse({vdd} {vlow} 419.5590n 8n 8n 140.3680n 296.7359n)
+vnb0 snb0 0 pulse({vlow} {vdd} 419.5590n 8n 8n 140.3680n 296.7359n)
+vn1 sn1 0 pulse({vlow} {vdd} 428.8320n 8n 8n 140.3680n 296.7359n)
+vnb1 snb1 0 pulse({vdd} {vlow} 428.8320n 8n 8n 140.3680n 296.7359n)
+vn2 sn2 0 pulse({vdd} {vlow} 438.1050n 8n 8n 140.3680n 296.7359n)
+vnb2 snb2 0 pulse({vlow} {vdd} 438.1050n 8n 8n 140.3680n 296.7359n)
+vn3 sn3 0 pulse({vlow} {vdd} 447.3780n 8n 8n 140.3680n 296.7359n)
+vnb3 snb3 0 pulse({vdd} {vlow} 447.3780n 8n 8n 140.3680n 296.7359n)
+vn4 sn4 0 pulse({vdd} {vlow} 456.6510n 8n 8n 140.3680n 296.7359n)
+vnb4 snb4 0 pulse({vlow} {vdd} 456.6510n 8n 8n 140.3680n 296.7359n)
+vn5 sn5 0 pulse({vlow} {vdd} 465.9240n 8n 8n 140.3680n 296.7359n)
+vnb5 snb5 0 pulse({vdd} {vlow} 465.9240n 8n 8n 140.3680n 296.7359n)
+vn6 sn6 0 pulse({vdd} {vlow} 475.1970n 8n 8n 140.3680n 296.7359n)
+vnb6 snb6 0 pulse({vlow} {vdd} 475.1970n 8n 8n 140.3680n 296.7359n)
+vn7 sn7 0 pulse({vlow} {vdd} 484.4700n 8n 8n 140.3680n 296.7359n)
+vnb7 snb7 0 pulse({vdd} {vlow} 484.4700n 8n 8n 140.3680n 296.7359n)
+vn8 sn8 0 pulse({vlow} {vdd} 345.3750n 8n 8n 140.3680n 296.7359n)
+vnb8 snb8 0 pulse({vdd} {vlow} 345.3750n 8n 8n 140.3680n 296.7359n)
+vn9 sn9 0 pulse({vdd} {vlow} 354.6480n 8n 8n 140.3680n 296.7359n)
+vnb9 snb9 0 pulse({vlow} {vdd} 354.6480n 8n 8n 140.3680n 296.7359n)
+vn10 sn10 0 pulse({vlow} {vdd} 363.9210n 8n 8n 140.3680n 296.7359n)
+vnb10 snb10 0 pulse({vdd} {vlow} 363.9210n 8n 8n 140.3680n 296.7359n)
+vn11 sn11 0 pulse({vdd} {vlow} 373.1940n 8n 8n 140.3680n 296.7359n)
+vnb11 snb11 0 pulse({vlow} {vdd} 373.1940n 8n 8n 140.3680n 296.7359n)
+vn12 sn12 0 pulse({vlow} {vdd} 382.4670n 8n 8n 140.3680n 296.7359n)
+vnb12 snb12 0 pulse({vdd} {vlow} 382.4670n 8n 8n 140.3680n 296.7359n)
+vn13 sn13 0 pulse({vdd} {vlow} 391.7400n 8n 8n 140.3680n 296.7359n)
+vnb13 snb13 0 pulse({vlow} {vdd} 391.7400n 8n 8n 140.3680n 296.7359n)
+vn14 sn14 0 pulse({vlow} {vdd} 401.0130n 8n 8n 140.3680n 296.7359n)
+vnb14 snb14 0 pulse({vdd} {vlow} 401.0130n 8n 8n 140.3680n 296.7359n)
+vn15 sn15 0 pulse({vdd} {vlow} 410.2860n 8n 8n 140.3680n 296.7359n)
+vnb15 snb15 0 pulse({vlow} {vdd} 410.2860n 8n 8n 140.3680n 296.7359n)
 
 * RING OUTPUT IMPEDANCE STAND-IN
 rp0 sp0 php0 10k
@@ -215,7 +215,7 @@ let top = 0
 let bottom = 0
 
 * P LEADS BY 1 STAGES
-tran 1n 1720n 0 5n
+tran 1n 1330n 0 5n
 let top = v(vdd)[0]
 let bottom = 1.375*top - 0.915
 let half = 0.5*v(vdd)
@@ -224,13 +224,13 @@ let half = 0.5*v(vdd)
 let forced = (v(xq.force_high_n) lt half) + (v(xq.force_low) gt half)
 let pending = (v(xq.xguard.catch_low) gt half) + (v(xq.xguard.catch_high) gt half)
 let n = 0
-while n < 5
+while n < 4
   let t = 150n + n*390.625n
   meas tran level find forced at=$&t
   let forced_clocks = forced_clocks + (level gt 0.5)
   let n = n + 1
 end
-meas tran left find pending at=1715n
+meas tran left find pending at=1325n
 let forced_clocks = forced_clocks + (left gt 0.5)
 
 * release against the nearest detector input edge on either side, taking the
@@ -245,84 +245,84 @@ foreach tap p_rise n_rise n_fall
 end
 
 * P LEADS BY 8 STAGES
-alter @vp0[pulse] = [ $&top $&bottom 834.9120n 8n 8n 140.3680n 296.7359n ]
-alter @vpb0[pulse] = [ $&bottom $&top 834.9120n 8n 8n 140.3680n 296.7359n ]
-alter @vp1[pulse] = [ $&bottom $&top 844.1850n 8n 8n 140.3680n 296.7359n ]
-alter @vpb1[pulse] = [ $&top $&bottom 844.1850n 8n 8n 140.3680n 296.7359n ]
-alter @vp2[pulse] = [ $&top $&bottom 853.4580n 8n 8n 140.3680n 296.7359n ]
-alter @vpb2[pulse] = [ $&bottom $&top 853.4580n 8n 8n 140.3680n 296.7359n ]
-alter @vp3[pulse] = [ $&bottom $&top 862.7310n 8n 8n 140.3680n 296.7359n ]
-alter @vpb3[pulse] = [ $&top $&bottom 862.7310n 8n 8n 140.3680n 296.7359n ]
-alter @vp4[pulse] = [ $&top $&bottom 872.0040n 8n 8n 140.3680n 296.7359n ]
-alter @vpb4[pulse] = [ $&bottom $&top 872.0040n 8n 8n 140.3680n 296.7359n ]
-alter @vp5[pulse] = [ $&bottom $&top 881.2770n 8n 8n 140.3680n 296.7359n ]
-alter @vpb5[pulse] = [ $&top $&bottom 881.2770n 8n 8n 140.3680n 296.7359n ]
-alter @vp6[pulse] = [ $&top $&bottom 890.5500n 8n 8n 140.3680n 296.7359n ]
-alter @vpb6[pulse] = [ $&bottom $&top 890.5500n 8n 8n 140.3680n 296.7359n ]
-alter @vp7[pulse] = [ $&bottom $&top 899.8229n 8n 8n 140.3680n 296.7359n ]
-alter @vpb7[pulse] = [ $&top $&bottom 899.8229n 8n 8n 140.3680n 296.7359n ]
-alter @vp8[pulse] = [ $&bottom $&top 760.7280n 8n 8n 140.3680n 296.7359n ]
-alter @vpb8[pulse] = [ $&top $&bottom 760.7280n 8n 8n 140.3680n 296.7359n ]
-alter @vp9[pulse] = [ $&top $&bottom 770.0010n 8n 8n 140.3680n 296.7359n ]
-alter @vpb9[pulse] = [ $&bottom $&top 770.0010n 8n 8n 140.3680n 296.7359n ]
-alter @vp10[pulse] = [ $&bottom $&top 779.2740n 8n 8n 140.3680n 296.7359n ]
-alter @vpb10[pulse] = [ $&top $&bottom 779.2740n 8n 8n 140.3680n 296.7359n ]
-alter @vp11[pulse] = [ $&top $&bottom 788.5470n 8n 8n 140.3680n 296.7359n ]
-alter @vpb11[pulse] = [ $&bottom $&top 788.5470n 8n 8n 140.3680n 296.7359n ]
-alter @vp12[pulse] = [ $&bottom $&top 797.8200n 8n 8n 140.3680n 296.7359n ]
-alter @vpb12[pulse] = [ $&top $&bottom 797.8200n 8n 8n 140.3680n 296.7359n ]
-alter @vp13[pulse] = [ $&top $&bottom 807.0930n 8n 8n 140.3680n 296.7359n ]
-alter @vpb13[pulse] = [ $&bottom $&top 807.0930n 8n 8n 140.3680n 296.7359n ]
-alter @vp14[pulse] = [ $&bottom $&top 816.3660n 8n 8n 140.3680n 296.7359n ]
-alter @vpb14[pulse] = [ $&top $&bottom 816.3660n 8n 8n 140.3680n 296.7359n ]
-alter @vp15[pulse] = [ $&top $&bottom 825.6390n 8n 8n 140.3680n 296.7359n ]
-alter @vpb15[pulse] = [ $&bottom $&top 825.6390n 8n 8n 140.3680n 296.7359n ]
-alter @vn0[pulse] = [ $&top $&bottom 909.0959n 8n 8n 140.3680n 296.7359n ]
-alter @vnb0[pulse] = [ $&bottom $&top 909.0959n 8n 8n 140.3680n 296.7359n ]
-alter @vn1[pulse] = [ $&bottom $&top 918.3689n 8n 8n 140.3680n 296.7359n ]
-alter @vnb1[pulse] = [ $&top $&bottom 918.3689n 8n 8n 140.3680n 296.7359n ]
-alter @vn2[pulse] = [ $&top $&bottom 927.6419n 8n 8n 140.3680n 296.7359n ]
-alter @vnb2[pulse] = [ $&bottom $&top 927.6419n 8n 8n 140.3680n 296.7359n ]
-alter @vn3[pulse] = [ $&bottom $&top 936.9149n 8n 8n 140.3680n 296.7359n ]
-alter @vnb3[pulse] = [ $&top $&bottom 936.9149n 8n 8n 140.3680n 296.7359n ]
-alter @vn4[pulse] = [ $&top $&bottom 946.1879n 8n 8n 140.3680n 296.7359n ]
-alter @vnb4[pulse] = [ $&bottom $&top 946.1879n 8n 8n 140.3680n 296.7359n ]
-alter @vn5[pulse] = [ $&bottom $&top 955.4609n 8n 8n 140.3680n 296.7359n ]
-alter @vnb5[pulse] = [ $&top $&bottom 955.4609n 8n 8n 140.3680n 296.7359n ]
-alter @vn6[pulse] = [ $&top $&bottom 964.7339n 8n 8n 140.3680n 296.7359n ]
-alter @vnb6[pulse] = [ $&bottom $&top 964.7339n 8n 8n 140.3680n 296.7359n ]
-alter @vn7[pulse] = [ $&bottom $&top 974.0069n 8n 8n 140.3680n 296.7359n ]
-alter @vnb7[pulse] = [ $&top $&bottom 974.0069n 8n 8n 140.3680n 296.7359n ]
-alter @vn8[pulse] = [ $&bottom $&top 834.9120n 8n 8n 140.3680n 296.7359n ]
-alter @vnb8[pulse] = [ $&top $&bottom 834.9120n 8n 8n 140.3680n 296.7359n ]
-alter @vn9[pulse] = [ $&top $&bottom 844.1850n 8n 8n 140.3680n 296.7359n ]
-alter @vnb9[pulse] = [ $&bottom $&top 844.1850n 8n 8n 140.3680n 296.7359n ]
-alter @vn10[pulse] = [ $&bottom $&top 853.4580n 8n 8n 140.3680n 296.7359n ]
-alter @vnb10[pulse] = [ $&top $&bottom 853.4580n 8n 8n 140.3680n 296.7359n ]
-alter @vn11[pulse] = [ $&top $&bottom 862.7310n 8n 8n 140.3680n 296.7359n ]
-alter @vnb11[pulse] = [ $&bottom $&top 862.7310n 8n 8n 140.3680n 296.7359n ]
-alter @vn12[pulse] = [ $&bottom $&top 872.0040n 8n 8n 140.3680n 296.7359n ]
-alter @vnb12[pulse] = [ $&top $&bottom 872.0040n 8n 8n 140.3680n 296.7359n ]
-alter @vn13[pulse] = [ $&top $&bottom 881.2770n 8n 8n 140.3680n 296.7359n ]
-alter @vnb13[pulse] = [ $&bottom $&top 881.2770n 8n 8n 140.3680n 296.7359n ]
-alter @vn14[pulse] = [ $&bottom $&top 890.5500n 8n 8n 140.3680n 296.7359n ]
-alter @vnb14[pulse] = [ $&top $&bottom 890.5500n 8n 8n 140.3680n 296.7359n ]
-alter @vn15[pulse] = [ $&top $&bottom 899.8229n 8n 8n 140.3680n 296.7359n ]
-alter @vnb15[pulse] = [ $&bottom $&top 899.8229n 8n 8n 140.3680n 296.7359n ]
-tran 1n 1720n 0 5n
+alter @vp0[pulse] = [ $&top $&bottom 444.2870n 8n 8n 140.3680n 296.7359n ]
+alter @vpb0[pulse] = [ $&bottom $&top 444.2870n 8n 8n 140.3680n 296.7359n ]
+alter @vp1[pulse] = [ $&bottom $&top 453.5600n 8n 8n 140.3680n 296.7359n ]
+alter @vpb1[pulse] = [ $&top $&bottom 453.5600n 8n 8n 140.3680n 296.7359n ]
+alter @vp2[pulse] = [ $&top $&bottom 462.8330n 8n 8n 140.3680n 296.7359n ]
+alter @vpb2[pulse] = [ $&bottom $&top 462.8330n 8n 8n 140.3680n 296.7359n ]
+alter @vp3[pulse] = [ $&bottom $&top 472.1060n 8n 8n 140.3680n 296.7359n ]
+alter @vpb3[pulse] = [ $&top $&bottom 472.1060n 8n 8n 140.3680n 296.7359n ]
+alter @vp4[pulse] = [ $&top $&bottom 481.3790n 8n 8n 140.3680n 296.7359n ]
+alter @vpb4[pulse] = [ $&bottom $&top 481.3790n 8n 8n 140.3680n 296.7359n ]
+alter @vp5[pulse] = [ $&bottom $&top 490.6520n 8n 8n 140.3680n 296.7359n ]
+alter @vpb5[pulse] = [ $&top $&bottom 490.6520n 8n 8n 140.3680n 296.7359n ]
+alter @vp6[pulse] = [ $&top $&bottom 499.9250n 8n 8n 140.3680n 296.7359n ]
+alter @vpb6[pulse] = [ $&bottom $&top 499.9250n 8n 8n 140.3680n 296.7359n ]
+alter @vp7[pulse] = [ $&bottom $&top 509.1979n 8n 8n 140.3680n 296.7359n ]
+alter @vpb7[pulse] = [ $&top $&bottom 509.1979n 8n 8n 140.3680n 296.7359n ]
+alter @vp8[pulse] = [ $&bottom $&top 370.1030n 8n 8n 140.3680n 296.7359n ]
+alter @vpb8[pulse] = [ $&top $&bottom 370.1030n 8n 8n 140.3680n 296.7359n ]
+alter @vp9[pulse] = [ $&top $&bottom 379.3760n 8n 8n 140.3680n 296.7359n ]
+alter @vpb9[pulse] = [ $&bottom $&top 379.3760n 8n 8n 140.3680n 296.7359n ]
+alter @vp10[pulse] = [ $&bottom $&top 388.6490n 8n 8n 140.3680n 296.7359n ]
+alter @vpb10[pulse] = [ $&top $&bottom 388.6490n 8n 8n 140.3680n 296.7359n ]
+alter @vp11[pulse] = [ $&top $&bottom 397.9220n 8n 8n 140.3680n 296.7359n ]
+alter @vpb11[pulse] = [ $&bottom $&top 397.9220n 8n 8n 140.3680n 296.7359n ]
+alter @vp12[pulse] = [ $&bottom $&top 407.1950n 8n 8n 140.3680n 296.7359n ]
+alter @vpb12[pulse] = [ $&top $&bottom 407.1950n 8n 8n 140.3680n 296.7359n ]
+alter @vp13[pulse] = [ $&top $&bottom 416.4680n 8n 8n 140.3680n 296.7359n ]
+alter @vpb13[pulse] = [ $&bottom $&top 416.4680n 8n 8n 140.3680n 296.7359n ]
+alter @vp14[pulse] = [ $&bottom $&top 425.7410n 8n 8n 140.3680n 296.7359n ]
+alter @vpb14[pulse] = [ $&top $&bottom 425.7410n 8n 8n 140.3680n 296.7359n ]
+alter @vp15[pulse] = [ $&top $&bottom 435.0140n 8n 8n 140.3680n 296.7359n ]
+alter @vpb15[pulse] = [ $&bottom $&top 435.0140n 8n 8n 140.3680n 296.7359n ]
+alter @vn0[pulse] = [ $&top $&bottom 518.4709n 8n 8n 140.3680n 296.7359n ]
+alter @vnb0[pulse] = [ $&bottom $&top 518.4709n 8n 8n 140.3680n 296.7359n ]
+alter @vn1[pulse] = [ $&bottom $&top 527.7439n 8n 8n 140.3680n 296.7359n ]
+alter @vnb1[pulse] = [ $&top $&bottom 527.7439n 8n 8n 140.3680n 296.7359n ]
+alter @vn2[pulse] = [ $&top $&bottom 537.0169n 8n 8n 140.3680n 296.7359n ]
+alter @vnb2[pulse] = [ $&bottom $&top 537.0169n 8n 8n 140.3680n 296.7359n ]
+alter @vn3[pulse] = [ $&bottom $&top 546.2899n 8n 8n 140.3680n 296.7359n ]
+alter @vnb3[pulse] = [ $&top $&bottom 546.2899n 8n 8n 140.3680n 296.7359n ]
+alter @vn4[pulse] = [ $&top $&bottom 555.5629n 8n 8n 140.3680n 296.7359n ]
+alter @vnb4[pulse] = [ $&bottom $&top 555.5629n 8n 8n 140.3680n 296.7359n ]
+alter @vn5[pulse] = [ $&bottom $&top 564.8359n 8n 8n 140.3680n 296.7359n ]
+alter @vnb5[pulse] = [ $&top $&bottom 564.8359n 8n 8n 140.3680n 296.7359n ]
+alter @vn6[pulse] = [ $&top $&bottom 574.1089n 8n 8n 140.3680n 296.7359n ]
+alter @vnb6[pulse] = [ $&bottom $&top 574.1089n 8n 8n 140.3680n 296.7359n ]
+alter @vn7[pulse] = [ $&bottom $&top 583.3819n 8n 8n 140.3680n 296.7359n ]
+alter @vnb7[pulse] = [ $&top $&bottom 583.3819n 8n 8n 140.3680n 296.7359n ]
+alter @vn8[pulse] = [ $&bottom $&top 444.2870n 8n 8n 140.3680n 296.7359n ]
+alter @vnb8[pulse] = [ $&top $&bottom 444.2870n 8n 8n 140.3680n 296.7359n ]
+alter @vn9[pulse] = [ $&top $&bottom 453.5600n 8n 8n 140.3680n 296.7359n ]
+alter @vnb9[pulse] = [ $&bottom $&top 453.5600n 8n 8n 140.3680n 296.7359n ]
+alter @vn10[pulse] = [ $&bottom $&top 462.8330n 8n 8n 140.3680n 296.7359n ]
+alter @vnb10[pulse] = [ $&top $&bottom 462.8330n 8n 8n 140.3680n 296.7359n ]
+alter @vn11[pulse] = [ $&top $&bottom 472.1060n 8n 8n 140.3680n 296.7359n ]
+alter @vnb11[pulse] = [ $&bottom $&top 472.1060n 8n 8n 140.3680n 296.7359n ]
+alter @vn12[pulse] = [ $&bottom $&top 481.3790n 8n 8n 140.3680n 296.7359n ]
+alter @vnb12[pulse] = [ $&top $&bottom 481.3790n 8n 8n 140.3680n 296.7359n ]
+alter @vn13[pulse] = [ $&top $&bottom 490.6520n 8n 8n 140.3680n 296.7359n ]
+alter @vnb13[pulse] = [ $&bottom $&top 490.6520n 8n 8n 140.3680n 296.7359n ]
+alter @vn14[pulse] = [ $&bottom $&top 499.9250n 8n 8n 140.3680n 296.7359n ]
+alter @vnb14[pulse] = [ $&top $&bottom 499.9250n 8n 8n 140.3680n 296.7359n ]
+alter @vn15[pulse] = [ $&top $&bottom 509.1979n 8n 8n 140.3680n 296.7359n ]
+alter @vnb15[pulse] = [ $&bottom $&top 509.1979n 8n 8n 140.3680n 296.7359n ]
+tran 1n 1330n 0 5n
 let half = 0.5*v(vdd)
 
 * forced clocks, and a catch still pending at the end
 let forced = (v(xq.force_high_n) lt half) + (v(xq.force_low) gt half)
 let pending = (v(xq.xguard.catch_low) gt half) + (v(xq.xguard.catch_high) gt half)
 let n = 0
-while n < 5
+while n < 4
   let t = 150n + n*390.625n
   meas tran level find forced at=$&t
   let forced_clocks = forced_clocks + (level gt 0.5)
   let n = n + 1
 end
-meas tran left find pending at=1715n
+meas tran left find pending at=1325n
 let forced_clocks = forced_clocks + (left gt 0.5)
 
 * release against the nearest detector input edge on either side, taking the
@@ -337,84 +337,84 @@ foreach tap p_rise n_rise n_fall
 end
 
 * P LEADS BY 15 STAGES
-alter @vp0[pulse] = [ $&top $&bottom 868.9130n 8n 8n 140.3680n 296.7359n ]
-alter @vpb0[pulse] = [ $&bottom $&top 868.9130n 8n 8n 140.3680n 296.7359n ]
-alter @vp1[pulse] = [ $&bottom $&top 878.1860n 8n 8n 140.3680n 296.7359n ]
-alter @vpb1[pulse] = [ $&top $&bottom 878.1860n 8n 8n 140.3680n 296.7359n ]
-alter @vp2[pulse] = [ $&top $&bottom 887.4590n 8n 8n 140.3680n 296.7359n ]
-alter @vpb2[pulse] = [ $&bottom $&top 887.4590n 8n 8n 140.3680n 296.7359n ]
-alter @vp3[pulse] = [ $&bottom $&top 896.7319n 8n 8n 140.3680n 296.7359n ]
-alter @vpb3[pulse] = [ $&top $&bottom 896.7319n 8n 8n 140.3680n 296.7359n ]
-alter @vp4[pulse] = [ $&top $&bottom 906.0049n 8n 8n 140.3680n 296.7359n ]
-alter @vpb4[pulse] = [ $&bottom $&top 906.0049n 8n 8n 140.3680n 296.7359n ]
-alter @vp5[pulse] = [ $&bottom $&top 915.2779n 8n 8n 140.3680n 296.7359n ]
-alter @vpb5[pulse] = [ $&top $&bottom 915.2779n 8n 8n 140.3680n 296.7359n ]
-alter @vp6[pulse] = [ $&top $&bottom 924.5509n 8n 8n 140.3680n 296.7359n ]
-alter @vpb6[pulse] = [ $&bottom $&top 924.5509n 8n 8n 140.3680n 296.7359n ]
-alter @vp7[pulse] = [ $&bottom $&top 933.8239n 8n 8n 140.3680n 296.7359n ]
-alter @vpb7[pulse] = [ $&top $&bottom 933.8239n 8n 8n 140.3680n 296.7359n ]
-alter @vp8[pulse] = [ $&bottom $&top 794.7290n 8n 8n 140.3680n 296.7359n ]
-alter @vpb8[pulse] = [ $&top $&bottom 794.7290n 8n 8n 140.3680n 296.7359n ]
-alter @vp9[pulse] = [ $&top $&bottom 804.0020n 8n 8n 140.3680n 296.7359n ]
-alter @vpb9[pulse] = [ $&bottom $&top 804.0020n 8n 8n 140.3680n 296.7359n ]
-alter @vp10[pulse] = [ $&bottom $&top 813.2750n 8n 8n 140.3680n 296.7359n ]
-alter @vpb10[pulse] = [ $&top $&bottom 813.2750n 8n 8n 140.3680n 296.7359n ]
-alter @vp11[pulse] = [ $&top $&bottom 822.5480n 8n 8n 140.3680n 296.7359n ]
-alter @vpb11[pulse] = [ $&bottom $&top 822.5480n 8n 8n 140.3680n 296.7359n ]
-alter @vp12[pulse] = [ $&bottom $&top 831.8210n 8n 8n 140.3680n 296.7359n ]
-alter @vpb12[pulse] = [ $&top $&bottom 831.8210n 8n 8n 140.3680n 296.7359n ]
-alter @vp13[pulse] = [ $&top $&bottom 841.0940n 8n 8n 140.3680n 296.7359n ]
-alter @vpb13[pulse] = [ $&bottom $&top 841.0940n 8n 8n 140.3680n 296.7359n ]
-alter @vp14[pulse] = [ $&bottom $&top 850.3670n 8n 8n 140.3680n 296.7359n ]
-alter @vpb14[pulse] = [ $&top $&bottom 850.3670n 8n 8n 140.3680n 296.7359n ]
-alter @vp15[pulse] = [ $&top $&bottom 859.6400n 8n 8n 140.3680n 296.7359n ]
-alter @vpb15[pulse] = [ $&bottom $&top 859.6400n 8n 8n 140.3680n 296.7359n ]
-alter @vn0[pulse] = [ $&top $&bottom 711.2720n 8n 8n 140.3680n 296.7359n ]
-alter @vnb0[pulse] = [ $&bottom $&top 711.2720n 8n 8n 140.3680n 296.7359n ]
-alter @vn1[pulse] = [ $&bottom $&top 720.5450n 8n 8n 140.3680n 296.7359n ]
-alter @vnb1[pulse] = [ $&top $&bottom 720.5450n 8n 8n 140.3680n 296.7359n ]
-alter @vn2[pulse] = [ $&top $&bottom 729.8180n 8n 8n 140.3680n 296.7359n ]
-alter @vnb2[pulse] = [ $&bottom $&top 729.8180n 8n 8n 140.3680n 296.7359n ]
-alter @vn3[pulse] = [ $&bottom $&top 739.0910n 8n 8n 140.3680n 296.7359n ]
-alter @vnb3[pulse] = [ $&top $&bottom 739.0910n 8n 8n 140.3680n 296.7359n ]
-alter @vn4[pulse] = [ $&top $&bottom 748.3640n 8n 8n 140.3680n 296.7359n ]
-alter @vnb4[pulse] = [ $&bottom $&top 748.3640n 8n 8n 140.3680n 296.7359n ]
-alter @vn5[pulse] = [ $&bottom $&top 757.6370n 8n 8n 140.3680n 296.7359n ]
-alter @vnb5[pulse] = [ $&top $&bottom 757.6370n 8n 8n 140.3680n 296.7359n ]
-alter @vn6[pulse] = [ $&top $&bottom 766.9100n 8n 8n 140.3680n 296.7359n ]
-alter @vnb6[pulse] = [ $&bottom $&top 766.9100n 8n 8n 140.3680n 296.7359n ]
-alter @vn7[pulse] = [ $&bottom $&top 776.1830n 8n 8n 140.3680n 296.7359n ]
-alter @vnb7[pulse] = [ $&top $&bottom 776.1830n 8n 8n 140.3680n 296.7359n ]
-alter @vn8[pulse] = [ $&bottom $&top 933.8239n 8n 8n 140.3680n 296.7359n ]
-alter @vnb8[pulse] = [ $&top $&bottom 933.8239n 8n 8n 140.3680n 296.7359n ]
-alter @vn9[pulse] = [ $&top $&bottom 943.0969n 8n 8n 140.3680n 296.7359n ]
-alter @vnb9[pulse] = [ $&bottom $&top 943.0969n 8n 8n 140.3680n 296.7359n ]
-alter @vn10[pulse] = [ $&bottom $&top 952.3699n 8n 8n 140.3680n 296.7359n ]
-alter @vnb10[pulse] = [ $&top $&bottom 952.3699n 8n 8n 140.3680n 296.7359n ]
-alter @vn11[pulse] = [ $&top $&bottom 961.6429n 8n 8n 140.3680n 296.7359n ]
-alter @vnb11[pulse] = [ $&bottom $&top 961.6429n 8n 8n 140.3680n 296.7359n ]
-alter @vn12[pulse] = [ $&bottom $&top 970.9159n 8n 8n 140.3680n 296.7359n ]
-alter @vnb12[pulse] = [ $&top $&bottom 970.9159n 8n 8n 140.3680n 296.7359n ]
-alter @vn13[pulse] = [ $&top $&bottom 980.1889n 8n 8n 140.3680n 296.7359n ]
-alter @vnb13[pulse] = [ $&bottom $&top 980.1889n 8n 8n 140.3680n 296.7359n ]
-alter @vn14[pulse] = [ $&bottom $&top 989.4619n 8n 8n 140.3680n 296.7359n ]
-alter @vnb14[pulse] = [ $&top $&bottom 989.4619n 8n 8n 140.3680n 296.7359n ]
-alter @vn15[pulse] = [ $&top $&bottom 701.9990n 8n 8n 140.3680n 296.7359n ]
-alter @vnb15[pulse] = [ $&bottom $&top 701.9990n 8n 8n 140.3680n 296.7359n ]
-tran 1n 1720n 0 5n
+alter @vp0[pulse] = [ $&top $&bottom 478.2880n 8n 8n 140.3680n 296.7359n ]
+alter @vpb0[pulse] = [ $&bottom $&top 478.2880n 8n 8n 140.3680n 296.7359n ]
+alter @vp1[pulse] = [ $&bottom $&top 487.5610n 8n 8n 140.3680n 296.7359n ]
+alter @vpb1[pulse] = [ $&top $&bottom 487.5610n 8n 8n 140.3680n 296.7359n ]
+alter @vp2[pulse] = [ $&top $&bottom 496.8340n 8n 8n 140.3680n 296.7359n ]
+alter @vpb2[pulse] = [ $&bottom $&top 496.8340n 8n 8n 140.3680n 296.7359n ]
+alter @vp3[pulse] = [ $&bottom $&top 506.1069n 8n 8n 140.3680n 296.7359n ]
+alter @vpb3[pulse] = [ $&top $&bottom 506.1069n 8n 8n 140.3680n 296.7359n ]
+alter @vp4[pulse] = [ $&top $&bottom 515.3799n 8n 8n 140.3680n 296.7359n ]
+alter @vpb4[pulse] = [ $&bottom $&top 515.3799n 8n 8n 140.3680n 296.7359n ]
+alter @vp5[pulse] = [ $&bottom $&top 524.6529n 8n 8n 140.3680n 296.7359n ]
+alter @vpb5[pulse] = [ $&top $&bottom 524.6529n 8n 8n 140.3680n 296.7359n ]
+alter @vp6[pulse] = [ $&top $&bottom 533.9259n 8n 8n 140.3680n 296.7359n ]
+alter @vpb6[pulse] = [ $&bottom $&top 533.9259n 8n 8n 140.3680n 296.7359n ]
+alter @vp7[pulse] = [ $&bottom $&top 543.1989n 8n 8n 140.3680n 296.7359n ]
+alter @vpb7[pulse] = [ $&top $&bottom 543.1989n 8n 8n 140.3680n 296.7359n ]
+alter @vp8[pulse] = [ $&bottom $&top 404.1040n 8n 8n 140.3680n 296.7359n ]
+alter @vpb8[pulse] = [ $&top $&bottom 404.1040n 8n 8n 140.3680n 296.7359n ]
+alter @vp9[pulse] = [ $&top $&bottom 413.3770n 8n 8n 140.3680n 296.7359n ]
+alter @vpb9[pulse] = [ $&bottom $&top 413.3770n 8n 8n 140.3680n 296.7359n ]
+alter @vp10[pulse] = [ $&bottom $&top 422.6500n 8n 8n 140.3680n 296.7359n ]
+alter @vpb10[pulse] = [ $&top $&bottom 422.6500n 8n 8n 140.3680n 296.7359n ]
+alter @vp11[pulse] = [ $&top $&bottom 431.9230n 8n 8n 140.3680n 296.7359n ]
+alter @vpb11[pulse] = [ $&bottom $&top 431.9230n 8n 8n 140.3680n 296.7359n ]
+alter @vp12[pulse] = [ $&bottom $&top 441.1960n 8n 8n 140.3680n 296.7359n ]
+alter @vpb12[pulse] = [ $&top $&bottom 441.1960n 8n 8n 140.3680n 296.7359n ]
+alter @vp13[pulse] = [ $&top $&bottom 450.4690n 8n 8n 140.3680n 296.7359n ]
+alter @vpb13[pulse] = [ $&bottom $&top 450.4690n 8n 8n 140.3680n 296.7359n ]
+alter @vp14[pulse] = [ $&bottom $&top 459.7420n 8n 8n 140.3680n 296.7359n ]
+alter @vpb14[pulse] = [ $&top $&bottom 459.7420n 8n 8n 140.3680n 296.7359n ]
+alter @vp15[pulse] = [ $&top $&bottom 469.0150n 8n 8n 140.3680n 296.7359n ]
+alter @vpb15[pulse] = [ $&bottom $&top 469.0150n 8n 8n 140.3680n 296.7359n ]
+alter @vn0[pulse] = [ $&top $&bottom 320.6470n 8n 8n 140.3680n 296.7359n ]
+alter @vnb0[pulse] = [ $&bottom $&top 320.6470n 8n 8n 140.3680n 296.7359n ]
+alter @vn1[pulse] = [ $&bottom $&top 329.9200n 8n 8n 140.3680n 296.7359n ]
+alter @vnb1[pulse] = [ $&top $&bottom 329.9200n 8n 8n 140.3680n 296.7359n ]
+alter @vn2[pulse] = [ $&top $&bottom 339.1930n 8n 8n 140.3680n 296.7359n ]
+alter @vnb2[pulse] = [ $&bottom $&top 339.1930n 8n 8n 140.3680n 296.7359n ]
+alter @vn3[pulse] = [ $&bottom $&top 348.4660n 8n 8n 140.3680n 296.7359n ]
+alter @vnb3[pulse] = [ $&top $&bottom 348.4660n 8n 8n 140.3680n 296.7359n ]
+alter @vn4[pulse] = [ $&top $&bottom 357.7390n 8n 8n 140.3680n 296.7359n ]
+alter @vnb4[pulse] = [ $&bottom $&top 357.7390n 8n 8n 140.3680n 296.7359n ]
+alter @vn5[pulse] = [ $&bottom $&top 367.0120n 8n 8n 140.3680n 296.7359n ]
+alter @vnb5[pulse] = [ $&top $&bottom 367.0120n 8n 8n 140.3680n 296.7359n ]
+alter @vn6[pulse] = [ $&top $&bottom 376.2850n 8n 8n 140.3680n 296.7359n ]
+alter @vnb6[pulse] = [ $&bottom $&top 376.2850n 8n 8n 140.3680n 296.7359n ]
+alter @vn7[pulse] = [ $&bottom $&top 385.5580n 8n 8n 140.3680n 296.7359n ]
+alter @vnb7[pulse] = [ $&top $&bottom 385.5580n 8n 8n 140.3680n 296.7359n ]
+alter @vn8[pulse] = [ $&bottom $&top 543.1989n 8n 8n 140.3680n 296.7359n ]
+alter @vnb8[pulse] = [ $&top $&bottom 543.1989n 8n 8n 140.3680n 296.7359n ]
+alter @vn9[pulse] = [ $&top $&bottom 552.4719n 8n 8n 140.3680n 296.7359n ]
+alter @vnb9[pulse] = [ $&bottom $&top 552.4719n 8n 8n 140.3680n 296.7359n ]
+alter @vn10[pulse] = [ $&bottom $&top 561.7449n 8n 8n 140.3680n 296.7359n ]
+alter @vnb10[pulse] = [ $&top $&bottom 561.7449n 8n 8n 140.3680n 296.7359n ]
+alter @vn11[pulse] = [ $&top $&bottom 571.0179n 8n 8n 140.3680n 296.7359n ]
+alter @vnb11[pulse] = [ $&bottom $&top 571.0179n 8n 8n 140.3680n 296.7359n ]
+alter @vn12[pulse] = [ $&bottom $&top 580.2909n 8n 8n 140.3680n 296.7359n ]
+alter @vnb12[pulse] = [ $&top $&bottom 580.2909n 8n 8n 140.3680n 296.7359n ]
+alter @vn13[pulse] = [ $&top $&bottom 589.5639n 8n 8n 140.3680n 296.7359n ]
+alter @vnb13[pulse] = [ $&bottom $&top 589.5639n 8n 8n 140.3680n 296.7359n ]
+alter @vn14[pulse] = [ $&bottom $&top 598.8369n 8n 8n 140.3680n 296.7359n ]
+alter @vnb14[pulse] = [ $&top $&bottom 598.8369n 8n 8n 140.3680n 296.7359n ]
+alter @vn15[pulse] = [ $&top $&bottom 311.3740n 8n 8n 140.3680n 296.7359n ]
+alter @vnb15[pulse] = [ $&bottom $&top 311.3740n 8n 8n 140.3680n 296.7359n ]
+tran 1n 1330n 0 5n
 let half = 0.5*v(vdd)
 
 * forced clocks, and a catch still pending at the end
 let forced = (v(xq.force_high_n) lt half) + (v(xq.force_low) gt half)
 let pending = (v(xq.xguard.catch_low) gt half) + (v(xq.xguard.catch_high) gt half)
 let n = 0
-while n < 5
+while n < 4
   let t = 150n + n*390.625n
   meas tran level find forced at=$&t
   let forced_clocks = forced_clocks + (level gt 0.5)
   let n = n + 1
 end
-meas tran left find pending at=1715n
+meas tran left find pending at=1325n
 let forced_clocks = forced_clocks + (left gt 0.5)
 
 * release against the nearest detector input edge on either side, taking the

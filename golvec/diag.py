@@ -1,9 +1,9 @@
 """Complete whole-loop runs outside signoff, and diagnostic runs with gate tunnelling off.
 
 Run as `python3 -m golvec.diag [dc_n08 dc_0 dc_p08 step ramp overload beat
-beat_noguard] [--corner tt] [--cshunt FARAD] [--kit]`; without names it runs the
-first five. The decks are the sign-off decks, run by ngspice directly with no
-time-out. By default they run on a copy of the kit's low-voltage MOS library
+beat_noguard qring_1.5 qring_8 qring_14.5] [--corner tt] [--cshunt FARAD] [--kit]`;
+without names it runs the first five. The decks are the sign-off decks, run by
+ngspice directly with no time-out. By default they run on a copy of the kit's low-voltage MOS library
 that differs only in swigate; with --kit they run on the kit as installed. With
 --cshunt the deck also gets ngspice's cshunt option, a capacitor of that value
 from every node to ground, which the sign-off decks do not have. Figures of
@@ -25,7 +25,11 @@ CORNERS = {"tt": ("tt", 27, 1.2), "ss_cold": ("ss", -10, 1.08), "ff_hot": ("ff",
 RUNS = {"dc_n08": ("dc", {"vin_fs": -0.8}), "dc_0": ("dc", {"vin_fs": 0.0}),
         "dc_p08": ("dc", {"vin_fs": 0.8}), "step": ("step", {}), "ramp": ("ramp", {}),
         "overload": ("overload", {}), "beat": ("dc", {"vin_fs": 0.0}),
-        "beat_noguard": ("dc", {"vin_fs": 0.0})}
+        "beat_noguard": ("dc", {"vin_fs": 0.0}), "qring_1.5": ("qring", {"lead": 1.5}),
+        "qring_8": ("qring", {"lead": 8.0}), "qring_14.5": ("qring", {"lead": 14.5})}
+# The open-loop quantizer bench prints its own figures, or the time at which it stopped.
+DECK_FIGURES = ("code_errors", "forced_clocks", "lead_stages", "f0_mhz", "stopped at",
+                "power_uw", "pvg_swing_mv", "pvg_peak_mv")
 BEAT_RUNS = ("beat", "beat_noguard")
 
 # BEAT LOCK
@@ -100,17 +104,20 @@ def run_one(name, corner, models, folder, cshunt=None):
                 raise ValueError(f"dc deck has no line {old!r}")
             deck = deck.replace(old, new)
         bench = "beat"
-    run_deck(deck, run_folder)
-    env = dict(os.environ, SIGNOFF_DIR=str(run_folder), SIGNOFF_VDD=str(CORNERS[corner][2]))
-    env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
-    post = subprocess.run([sys.executable, "-m", "golvec.measure", bench], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-    figures = post.stdout.strip().splitlines()
-    if post.returncode != 0:
-        figures.append(f"measure failed: {post.stderr.strip()}")
-    log = (run_folder / "run.log").read_text()
-    figures += [line.strip() for line in log.splitlines() if line.startswith("power_uw")
-                or line.startswith("pvg_swing_mv") or line.startswith("pvg_peak_mv")]
+    log = run_deck(deck, run_folder)
+    figures = []
+    if bench != "qring":
+        env = dict(os.environ, SIGNOFF_DIR=str(run_folder), SIGNOFF_VDD=str(CORNERS[corner][2]))
+        env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
+        post = subprocess.run([sys.executable, "-m", "golvec.measure", bench], cwd=ROOT,
+                              env=env, capture_output=True, text=True)
+        figures = post.stdout.strip().splitlines()
+        if post.returncode != 0:
+            figures.append(f"measure failed: {post.stderr.strip()}")
+    figures += [line.strip() for line in log.splitlines() if line.startswith(DECK_FIGURES)]
+    if bench == "qring":
+        figures += [line.strip() for line in log.splitlines()
+                    if line.startswith("Total analysis time")]
     return name, figures
 
 
