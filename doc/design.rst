@@ -95,10 +95,38 @@ and the ibias node drives the sink of the shared node until both currents are eq
 pin is therefore a high-impedance node (0.45 V at tt) and must carry no other load.
 
 The halves run at 0.998 to 1.003 times the replica current over the corners, and the replica
-loop has 75.6° to 76.2° of phase margin at 1.2 to 1.4 MHz (``replica`` bench). Each half
+loop has 76.3° to 76.8° of phase margin at 1.1 to 1.3 MHz (``replica`` bench). Each half
 carries the replica current only while its PVG equals vcm, so the ``ring`` bench also moves the
-input common mode by ±20 mV against vcm. K_s stays within 22.5 to 26.7 MHz/V there, while f0
-moves by about 2.4 % per mV, from 2.57 to 3.53 MHz at tt.
+input common mode by ±20 mV against vcm. K_s stays within 22.5 to 26.8 MHz/V there, while f0
+moves by about 24 MHz/V of common mode, from 2.56 to 3.53 MHz at tt. Note that the 75 to
+100 kHz by which f0 clears the 50 kHz stall margin is used up by 3 to 4 mV of offset between
+the PVG common mode and vcm, so the electrode common mode must be held that close to vcm.
+
+Bias
+----
+
+An amplifier forces vref across R_bias, two R_in segments in series, and every current the
+block hands to another block is a count of the DAC unit's own source stack and cascode. ibias
+is 32 copies, 2 I_ref, so it follows I_ref at every corner (1.064, 0.974 and 1.171 µA at tt,
+ss_cold and ff_hot in the ``ring`` bench). The sink reference runs at 2 I_ref through 32 copies
+of the sink stack.
+
+Every sink stack on vbn draws gate tunnelling current from the sink reference, 0.16 % of I_ref
+at ss_cold and 1.5 % at ff_hot, which would leave the sinks behind the sources. A leakage
+return, an NMOS gate of 25 µm² over a channel held at vbn, injects a current of the same
+mechanism, so it follows the sinks over process and temperature. The full-scale balance of
+the DAC then reads +0.13, +0.01 and −0.05 % of the mean unit current at tt, ss_cold and ff_hot
+(``dac`` bench).
+
+The start-up pulls vbp and vbpc down and lifts vbn while the loop is dead. It is released by a
+one-segment copy of the source on vbp, not by vbn, so it holds until vbp is near its operating
+point, and its kicks are driven through two inverters so they are fully off afterwards. The
+leakage return is held off until that release, because its current alone would otherwise start
+the block at ff_hot and hide a dead start-up. I_ref, ibias and vbn settle within 1 % in
+5.33, 6.47 and 4.84 µs after the end of a 1 µs supply ramp at tt, ss_cold and ff_hot, and in
+1.4 to 2.6 µs after a 100 µs ramp (``startup`` bench). The bias loop has 75.6° to 78.9° of
+phase margin (``bias_loop`` bench). The whole-loop decks hold the reset for 28 clocks, so the
+core is released at 11.5 µs, 4 µs after the slowest settling.
 
 Slip guard
 ----------
@@ -129,7 +157,13 @@ carries the same gate load. The flip-flops of the guard and of the reset synchro
 keepers of 1.5 µm length. The ``quant`` bench gives no wrong code and no wrong force at tt,
 ss_cold and ff_hot, and the ``rearm`` bench no forced clock at leads of 1, 8 and 15 stages, with
 36.8, 37.1 and 37.2 ns between the release and the nearest detector edge (``signoff sim`` of
-each bench). In the whole loop at ngspice's default tolerances the guard's latches flipped
+each bench). Both benches drive stand-in phases, so the ``qring`` bench drives the quantizer
+from vcoint and the bias block, open loop, at the whole-loop tolerances. One clock of PVG
+difference a quarter clock after the release moves the lead from 8 stages to 1.5 or 14.5, and
+the next 16 clocks are judged against the code read from the ring waveforms at each sampling
+instant. It gave no wrong code and no forced clock at every lead at tt and ff_hot and at 14.5
+stages at ss_cold. At ss_cold ngspice stopped the runs at 1.5 and 8 stages, and the same runs
+with gate tunnelling off gave no wrong code and no forced clock. In the whole loop at ngspice's default tolerances the guard's latches flipped
 within single time steps with no input near a threshold, and it forced in lock; the whole-loop
 decks therefore set reltol = 1e-4 and vntol = 1e-5 (see the design failures), with which it
 stays silent in lock.
@@ -152,7 +186,7 @@ Blocks
      - gm
      - 8
      - pseudo-differential halves of 80 µm/4 µm in eight fingers, R_s = 8.75 kΩ each, replica
-       half on vcm, replica loop margin 75.8° (``replica`` bench)
+       half on vcm, replica loop margin 76.5° (``replica`` bench)
    * - rings
      - ring
      - 136 each
@@ -166,13 +200,14 @@ Blocks
    * - DAC
      - dacunit
      - 22 each
-     - I_u 33.3 nA, full-scale balance −0.20 %, switch charge −0.014 and −0.004 fC, sources of
+     - I_u 33.2 nA, full-scale balance +0.13 %, switch charge −0.014 and −0.004 fC, sources of
        five and sinks of nine 10 µm segments (``dac`` bench)
    * - bias
      - bias
-     - 72
-     - phase margin 71.4°, I_ref and vbn settle in 7.0 µs, ibias 1.067 µA, every long device a
-       stack of 10 µm segments (``bias_loop``, ``startup``, ``dac``)
+     - 84
+     - phase margin 77.2°, I_ref, ibias and vbn settle in 5.3 µs after the 1 µs ramp, ibias
+       1.064 µA, every long device a stack of 10 µm segments (``bias_loop``, ``startup``,
+       ``dac``)
 
 The input-referred noise from .noise of the input network, the DAC units with their bias and
 the transconductor is 13.0 µVrms at tt and 13.4 µVrms at ss_cold, from 1 Hz to 5 kHz
@@ -190,12 +225,14 @@ Whole-loop diagnostics
 ----------------------
 
 ngspice 45 with the kit's PSP 103.6 stopped every whole-loop run a few clocks after the reset
-release at its default tolerances. At the tolerances that the slip guard needs, some runs still
-stop that way (at ss_cold also during the supply ramp), and the others take hours and meet their
-time-outs first, so the whole-loop rows have no figure yet (see the design failures note). ``make
-diag`` runs the same decks on a copy of the kit's MOS library that differs only in its
-gate-tunnelling switch. Its figures are diagnostics of the circuit's function. They are not
-simulations of the kit and never stand for a row.
+release at its default tolerances. At the tolerances that the slip guard needs a complete dc
+run takes 75 to 80 CPU minutes, and inside CI each whole-loop run gets one minute of the
+200-minute budget, so the whole-loop rows have no figure yet. Some runs also stop with
+'timestep too small' (at ff_hot and −0.8 FS during the supply ramp). ``make full`` runs the
+decks to their end with the kit as installed, and ``make diag`` runs them on a copy of the
+kit's MOS library that differs only in its gate-tunnelling switch. The figures of ``make
+diag`` are diagnostics of the circuit's function. They are not simulations of the kit and never
+stand for a row.
 
 * First cut, dc at tt and +0.8 FS with the guard's forces tied inactive: 96 clocks completed,
   codes 8, 10, 11, 11, 12, 12 after the release and a 64-clock mean error of +0.006 FS, with
@@ -241,6 +278,15 @@ simulations of the kit and never stand for a row.
   beat-lock decks were not run to their ends at these tolerances: the overload and both
   beat-lock runs were stopped after 56 to 76 CPU minutes, when it was clear that they would
   need 3 to 4 CPU hours each.
+* Channel with the bias by count, the new start-up and leakage return and the reset held for 28
+  clocks, the guard's forces connected, at reltol = 1e-4 and vntol = 1e-5 (``make diag
+  RUNS="dc_n08 dc_0 dc_p08" CSHUNT=1e-15`` at tt, commit e88e591): the dc decks completed 80
+  clocks after the release with mean codes of −0.800, +0.003 and +0.800 FS at −0.8, 0 and
+  +0.8 FS, errors of 0.000, 0.003 and 0.000 FS, and no code of 0 or 16 in the windows. The codes
+  ran 8, 6, 5, 3 and 8, 10, 11, 13 after the release and stayed within 3 to 5, 7 to 9 and 11 to
+  13 in the windows, with the differential PVG within −1.83 and +2.05 mV there. Supply power
+  31.0, 31.1 and 31.1 µW. 4606, 4730 and 4514 CPU s (3.7 Newton iterations a point), with the
+  three runs sharing eight cores with block benches.
 * Kit as installed (gate tunnelling on, no added capacitance), the sign-off dc deck at tt and
   0 FS run by ngspice directly without a time-out: 50 clocks after the release, codes of 7 to 9
   with a mean of 0.000 FS over clocks 16 to 49 and the differential PVG within ±1.84 mV there,

@@ -194,3 +194,72 @@ separate reading of the plan against the specification.
      - requirement 1(b), K_s
      - Both R_s return to one low-impedance node set by the replica half.
      - ``ring`` bench (ks_mhz_v), ``replica`` bench
+
+Third round
+-----------
+
+The second cut was read as netlists and benches, and the doubtful cases were rerun as short
+block simulations. Each finding below was worked into the circuits, benches and CI of the
+present cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R20
+     - The ``ring`` bench fed ibias from an ideal source. The bias block's own output, a pair
+       whose width was set at tt, gave 4.5 % less at ff_hot, where f0 then sat 43 kHz from the
+       3.20 MHz stall.
+     - a met row fails in the channel
+     - ibias is 32 copies of the DAC source stack and cascode, 2 I_ref by count. The ``ring``,
+       ``replica``, ``noise``, ``dac``, ``startup`` and ``bias_loop`` benches take their bias
+       from the bias block.
+     - ``ring`` bench at every corner on the bias block (ring_stall and the K_s rows)
+   * - R21
+     - With the channel's 1 µs supply ramp the bias took 12.1 µs at tt and 13.2 µs at ff_hot
+       to settle, and the core was released near 6.1 µs on a moving bias.
+     - a met row fails at the fast ramp, the dc rows start on a moving bias
+     - The start-up is sensed on vbp and drives its kicks through inverters. The ``startup``
+       bench runs a 1 µs and a 100 µs ramp and reports the worse. The whole-loop decks hold
+       the reset for 28 clocks, 3.5 µs past the slowest settling.
+     - ``startup`` bench at every corner (bias_startup), the planted start-up fault,
+       ``benches/channel.inc``
+   * - R22
+     - 'tool:' reasons of the power and ramp rows rested on the project's own time-outs.
+     - pending reasons not shown true
+     - A 'tool:' reason names a stop seen on that row's own deck and corner. A run that ends in
+       its time-out is written as its CPU need against the time allowed.
+     - ``signoff/pending``, against the runs of each whole-loop deck at each corner
+   * - R23
+     - CI took 330 CPU minutes, which does not fit CI's 120 minutes on two cores.
+     - blocks every landing on a small machine
+     - The quantizer and re-arm benches are cut to their cases, and the whole-loop benches'
+       time-outs come from a CI budget of 200 CPU minutes. Their complete runs are the ``make
+       full`` and ``make diag`` targets. ``.ci/run`` prints its wall and CPU time.
+     - ``.ci/run`` on a clean clone
+   * - R24
+     - The quantizer benches drive the phases from pulse sources, and the guard's forcing seen
+       in the channel never showed there.
+     - the guard rows can pass while the guard forces in the channel
+     - A bench on vcoint and the bias block drives the quantizer open loop at D near 1, 8 and
+       15 with the forces connected.
+     - ``qring`` bench at every corner (rows qring_codes, qring_forced)
+   * - R25
+     - The DAC balance figure was half the mismatch that its row names, so −0.32 and +0.30 %
+       were really −0.64 and +0.60 %.
+     - a project row passed at half its limit
+     - The figure is the mismatch relative to the mean unit current. The fixed leakage trim on
+       vbn is replaced by a leakage return that follows the sinks' gate tunnelling.
+     - ``dac`` bench at every corner (dac_balance)
+   * - R26
+     - pip refused to install into a stock, externally managed Python, so neither README
+       command ran with only the system's paths.
+     - the README commands fail on a fresh machine
+     - The Makefile makes a virtual environment in build/, and ``.ci/run`` installs Debian's
+       python3-venv when it is missing.
+     - ``.ci/run`` on a clean clone

@@ -49,6 +49,36 @@ Bias
   current, while vbn of the first cut took 7.0 to 8.4 µs to settle. The row now also waits for
   vbn to come within 1 % of the sink current, which reads 7.0, 7.4 and 8.9 µs at tt, ss_cold
   and ff_hot.
+* **Start-up over 10 µs at the 1 µs supply ramp.** The ``startup`` bench ramped the supply in
+  10 µs while the channel ramps in 1 µs. With both ramps the old bias read 13.09 µs at tt and
+  14.37 µs at ff_hot, vbn last. The start-up waited for vbn, a large gate load charged only by
+  the copy current, while its kick pulled vbp to 0.24 V against 0.61 V, so I_ref overshot to
+  about three times its value and the amplifier slewed its 10 pF back for about 8 µs. The
+  release is now sensed on vbp by a one-segment copy of the source, the kicks are driven
+  through two inverters so they are fully off after the release, vbn is lifted during the kick,
+  the cascode feeds carry four units and the sink reference 2 I_ref. The worse of the two ramps
+  reads 5.33, 6.47 and 4.84 µs at tt, ss_cold and ff_hot (``startup`` bench, commit e88e591).
+* **Start-up attempts that failed on the way.** Lifting vbn with the old vbn-sensed release let
+  it release at 0.19 V before the loop ran, and the bias crawled. A hysteretic second pull-up
+  held a false state at ss_cold with about 1.6 I_ref, the kicks fighting the amplifier. A 3 pF
+  compensation capacitor kept 72 to 77° of margin but was no faster, and the 100 µs ramp then
+  stopped with 'timestep too small' at tt. A later release with hysteresis made the kick and
+  sense loop chatter near its threshold, and the slow ramp stopped at ss_cold and ff_hot.
+  Each was reverted.
+* **DAC balance at half its figure.** The ``dac`` bench printed (I_source − I_sink)/(I_source +
+  I_sink), half the mismatch that the row names. Relative to the mean unit current the 1:11
+  leakage trim read −0.39, −0.64 and +0.59 % at tt, ss_cold and ff_hot. The gate tunnelling
+  current of the sink stacks on vbn is 0.16 % of I_ref at ss_cold and 1.52 % at ff_hot, and a
+  fixed trim can only centre it. The trim is replaced by a leakage return, an NMOS gate of
+  25 µm² over a channel at vbn, whose tunnelling current follows that of the sinks over process
+  and temperature. The balance now reads +0.13, +0.01 and −0.05 % (``dac`` bench, commit
+  e88e591).
+* **Leakage return hid the planted start-up fault.** With the kicks tied off, the current of
+  the leakage return alone started the bias at ff_hot in 5.8 µs. Its gate is now held low
+  until the start-up releases, and the fault reads 30 µs at every corner.
+* **Failed operating point at ss_cold.** The ``dac`` bench's noise run and the ``bias_loop``
+  bench start from a fresh operating point, which found the bias's dead state at ss_cold. Both
+  benches now set a nodeset near the running state.
 
 DAC
 ---
@@ -98,6 +128,15 @@ VCO integrator
   ibias pin, whose voltage drives the sink. The ratio is now 0.998 to 1.003.
 * **f0 112 kHz from a stall at ff_hot.** The ring devices were scaled by 0.9957, which gives 146.6,
   137.4 and 134.6 kHz at tt, ss_cold and ff_hot (``ring`` bench).
+* **Ring bench blind to the bias block's ibias error.** The bench fed ibias from an ideal source
+  at 2 vref/R_bias. The bias block's own output, a pair whose width was set at tt, gave 4.5 %
+  less at ff_hot, where f0 then read 3.243 MHz, 43 kHz from the 3.20 MHz stall. ibias is now 32
+  copies of the DAC source stack, and the bench takes it from the bias block: 1.171 µA, f0
+  3.327 MHz and 127 kHz from the stall at ff_hot (``ring`` bench).
+* **No operating point at ss_cold on the new bias block.** The ring bench found no operating
+  point at an input common mode of 0.58 V (gmin and source stepping failed), so no ring row was
+  measured there. Nodesets near the running state on the bias nodes cure it, and f0 at 0.6 V is
+  the same with and without them.
 
 Quantizer
 ---------
@@ -111,6 +150,30 @@ Quantizer
   pulse sources, whose edges are breakpoints.
 * **Time step too small when a tap converter flips.** The converter nodes had almost no
   capacitance. Each carries a 2 fF estimated wire load.
+* **Re-arm bench stopped at ss_cold after it was shortened.** Removing one held clock and
+  moving the clock phase with it made ngspice stop with 'timestep too small' at 1.20 µs, about
+  10 ns after a clock edge at a lead of 8 stages, which is the SAFF divergence of the whole loop.
+  The bench now removes exactly one clock and keeps the clock phase, and reads 0 forced clocks
+  and 37.1 ns at ss_cold (``rearm`` bench). A timing change only moves that divergence, so this
+  passing run proves no cure.
+* **Quantizer on real rings stops at two of the runs tried.** On the kit as installed the
+  ``qring`` bench stopped with 'timestep too small' at ss_cold with a lead of 1.5 stages, at
+  7.33 µs, 1.3 clocks after the release (trouble at ibias), and at tt with a lead of 14.5 stages
+  at 14.18 µs, 0.3 µs before its end (trouble at vref). The ss_cold case with gate tunnelling off
+  also stopped (7.87 µs, an inner node of a DAC source stack) and ran through with 1 fF from
+  every node to ground: 0 wrong codes and 0 forced clocks at a lead of 1.44 stages. That run is a
+  diagnostic and stands for no row. It was made on the bench's first cut, which held 16 clocks
+  and drove the real DAC.
+* **Quantizer on real rings, as committed, stops at ss_cold.** With 12 held clocks, the move a
+  quarter clock after the release and a gate-load stand-in for the DAC (``qring`` bench, commit
+  02facba), ngspice stopped at ss_cold with 'timestep too small' and trouble at vcm, the first
+  node of the deck, at 9.02 µs with a lead of 1.5 stages and at 5.77 µs with a lead of 8, 3.75
+  and 0.50 µs after the release. Every other corner and lead gave no wrong code and no forced
+  clock. The two stopped runs with gate tunnelling off and nothing else changed ran through,
+  with no wrong code and no forced clock at leads of 1.29 and 8.00 stages, and so did the same
+  runs with 1 fF more from every node (``make diag RUNS="qring_1.5 qring_8" CORNER=ss_cold``,
+  with and without ``CSHUNT=1e-15``). The stops are the SAFF divergence, and both rows stand
+  pending with it.
 
 Whole channel
 -------------

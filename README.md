@@ -27,41 +27,49 @@ design failures in doc/failures.rst.
 ## Results
 
 Every figure below is a schematic figure (no layout exists yet) from `signoff sim` of the
-named bench at each corner on the netlists as committed, and the same benches run in every
-`signoff run`. The whole-loop rows have no figure: ngspice stops some of those runs with a
-time step too small and the others run into their time-outs, so the rows stand in
-signoff/pending with the reason (see the design failures note). Diagnostic runs, which never
-stand for a row, complete with gate tunnelling off and 1 fF from every node to ground (`make
-diag CSHUNT=1e-15`): with the slip guard connected, the dc error was 0.003 FS at −0.8, 0 and
-+0.8 FS, no clock was forced, and the supply power was 29.8 µW at tt, in 2.6 to 2.7 CPU hours
-a run (design note, whole-loop diagnostics).
+named bench at each corner on the netlists of commit 02facba, and the same benches run in
+every `signoff run`. The whole-loop rows have no figure: inside CI each whole-loop run gets one
+minute of the 200-minute CI budget, far less than the 75 to 80 CPU minutes that a complete dc
+run needs, and ngspice stops some of them with 'timestep too small' (signoff/pending gives each
+row's reason). Diagnostic runs, which never stand for a row, complete with gate tunnelling off
+and 1 fF from every node to ground: with the slip guard connected and the bias settled before
+the release, the dc error at tt was 0.000, 0.003 and 0.000 FS at −0.8, 0 and +0.8 FS, no clock
+was forced, and the supply power was 31.1 µW, in 4514 to 4730 CPU s a run (`make diag
+RUNS="dc_n08 dc_0 dc_p08" CSHUNT=1e-15` on commit e88e591, design note, whole-loop
+diagnostics).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Input-referred noise, 1 Hz to 5 kHz (estimate from .noise) | ≤ 16 µVrms | 13.0 | 13.4 | not required | noise |
-| Bias start-up, settling of I_ref and vbn after the supply ramp | ≤ 10 µs | 7.0 | 7.4 | 8.9 | startup |
-| Bias loop phase margin | ≥ 60° | 71.4 | 69.6 | 73.5 | bias_loop |
-| Transconductor replica loop phase margin | ≥ 60° | 75.8 | 75.6 | 76.2 | replica |
-| Ring f0 | distance from k·fs/8 ≥ 50 kHz | 3.05 MHz | 2.74 MHz | 3.34 MHz | ring |
-| Distance of f0 from k·fs/8 | ≥ 50 kHz | 147 | 137 | 135 | ring |
-| K_s at the input common mode of 0.58, 0.60, 0.62 V | 15 to 35 MHz/V | 24.5, 24.5, 24.3 | 25.5, 25.7, 26.7 | 23.2, 23.0, 22.5 | ring |
-| DAC full-scale balance | ±0.5 % | −0.20 % | −0.32 % | +0.30 % | dac |
-| DAC switch charge per transition, off and on | ±0.13 fC | −0.014, −0.004 | −0.029, +0.016 | −0.002, −0.017 | dac |
-| Quantizer clocks with a wrong code | 0 | 0 | 0 | 0 | quant |
-| Clocks where the slip guard's own outputs force wrongly | 0 | 0 | 0 | 0 | quant |
+| Bias start-up, settling of I_ref, ibias and vbn, worse of a 1 µs and a 100 µs supply ramp | ≤ 10 µs | 5.33 | 6.47 | 4.84 | startup |
+| Bias loop phase margin | ≥ 60° | 77.2 | 75.6 | 78.9 | bias_loop |
+| Transconductor replica loop phase margin | ≥ 60° | 76.5 | 76.3 | 76.8 | replica |
+| Ring f0, with ibias from the bias block | | 3.05 MHz | 2.74 MHz | 3.33 MHz | ring |
+| Distance of f0 from k·fs/8 | ≥ 50 kHz | 151 | 141 | 127 | ring |
+| K_s at the input common mode of 0.58, 0.60, 0.62 V | 15 to 35 MHz/V | 24.5, 24.5, 24.3 | 25.5, 25.8, 26.8 | 23.2, 23.0, 22.5 | ring |
+| DAC full-scale balance, source to sink, of the mean unit current | ±0.5 % | +0.13 % | +0.01 % | −0.05 % | dac |
+| DAC switch charge per transition, off and on | ±0.13 fC | −0.014, −0.004 | −0.029, +0.015 | −0.002, −0.017 | dac |
+| Quantizer clocks with a wrong code, stand-in phases | 0 | 0 | 0 | 0 | quant |
+| Clocks where the slip guard's own outputs force wrongly, stand-in phases | 0 | 0 | 0 | 0 | quant |
 | Forced clocks at a guard re-arm in lock, D = 1, 8, 15 | 0 | 0 | 0 | 0 | rearm |
 | Release to the nearest detector edge at a re-arm | ≥ 10 ns | 36.8 | 37.1 | 37.2 | rearm |
+| Wrong codes and forced clocks on the real rings, leads of 1.5, 8, 14.5 stages | 0 | 0, 0, 0 | stopped, stopped, 0 | 0, 0, 0 | qring |
 | Mean DC code error at −0.8, 0, +0.8 FS | ≤ 0.01 FS | pending | pending | pending | dc |
 | PVG swing for a full-scale step | ≤ 30 mV | pending | pending | pending | step |
 | Ramp INL of 32-clock means | ≤ 0.02 FS | pending | | | ramp |
 | Supply power | ≤ 200 µW | pending | pending | pending | dc |
 | SNDR, SFDR, DR, model agreement | | model not built | | | |
 
-The quantizer figures are from `signoff sim` of the quant bench at each corner with the
-guard's forces connected. In the whole loop the guard needs tighter simulator tolerances than
-ngspice's defaults, which the whole-loop decks set: at the defaults its latches flipped within
-single time steps and it forced in lock (Design failures, section "Whole channel with the
-guard connected").
+The qring bench drives the quantizer from vcoint and the bias block, open loop, with the
+guard's forces connected and the whole-loop tolerances. At ss_cold ngspice stopped it with
+'timestep too small' at leads of 1.5 and 8 stages, 3.75 and 0.50 µs after the release, so
+those two cases have no figure and stand pending. The same two runs with gate tunnelling off,
+as diagnostics, ran through with no wrong code and no forced clock (`make diag RUNS="qring_1.5
+qring_8" CORNER=ss_cold`). The quantizer and re-arm benches drive
+stand-in phases with 6 to 8 ns edges. In the whole loop the guard needs tighter simulator
+tolerances than ngspice's defaults, which the whole-loop decks and the qring bench set: at the
+defaults its latches flipped within single time steps and it forced in lock (Design failures,
+section "Whole channel with the guard connected").
 
 The Python sampled-loop calculation (model figures, from `make loop`) gives 60.8° of phase
 margin at the nominal point and 54.1° over K_s ±40 % and R, C ±10 %, a full-scale step peak of
@@ -80,23 +88,25 @@ then the pending list):
 
     make test
 
-Both commands install the Python packages they need (numpy, pytest) from PyPI. They need
-ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and the `signoff` command, which are part of
-the machine image. `signoff` is the project's sign-off tool, and only its last line
-`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, with its reason.
+Both commands make a Python virtual environment in build/venv and install numpy and pytest
+into it from PyPI, so they work with a stock Debian python3 (Debian's python3-venv is needed,
+and `.ci/run` installs it when it is missing). They also need ngspice, the IHP SG13G2 PDK
+under `$PDK_ROOT` and the `signoff` command, which are part of the machine image. `signoff` is
+the project's sign-off tool, and only its last line `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, with its
+reason.
 
 While designing, one bench at one corner:
 
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
-`make test` ended with SIGNOFF OPEN after about 90 minutes on 8 cores in a clean clone, above
-the aim of 30 minutes: of the whole-loop runs, those that ngspice does not stop with a time step too small
-run into their time-outs (30 minutes for dc and step, 60 for the ramp), because with the
-tolerances that the slip guard needs a running clock costs about 110 CPU s. The quantizer and
-re-arm benches take 11 to 18 CPU minutes a corner. `make test` also runs the SAFF divergence reproducer twelve times
-(tests/test_divergence.py) and fails the day that ngspice no longer stops in all of them,
-because the whole-loop rows stand pending on that fault.
+All of `make test` must fit 200 CPU minutes, so that CI finishes within its 120 minutes on two
+cores. The nine qring runs take about 124 of them, the quantizer and re-arm benches 30, the
+other block benches and the Python tests about 17, and each of the 13 whole-loop runs gets one
+minute. `.ci/run` prints its wall and CPU time at the end. `make test` also runs
+the SAFF divergence reproducer twelve times (tests/test_divergence.py) and fails the day that
+ngspice no longer stops in all of them, because the whole-loop rows stand pending on that
+fault.
 
 Longer runs, whose results are recorded in doc/design.rst and doc/failures.rst:
 
@@ -104,10 +114,11 @@ Longer runs, whose results are recorded in doc/design.rst and doc/failures.rst:
 |---|---|
 | `make loop` | sampled-loop calculation: phase margin, step swing, overload, beat locks and the re-arm sweep over K_s ±40 % and R, C ±10 % |
 | `make repro` | the twelve reproducer runs with the kit as installed and with gate tunnelling off |
-| `make diag` | the dc (three levels), step and ramp decks at `CORNER` (default tt) with gate tunnelling off, as diagnostics that never stand for a row |
-| `make overload` | the 1.5 FS overload deck, with gate tunnelling off (not yet run to its end: about 3 CPU hours at the present tolerances) |
+| `make full` | the complete dc (three levels), step and ramp decks at `CORNER` (default tt) with the kit as installed and no time-out; `RUNS` picks decks |
+| `make diag` | the same decks with gate tunnelling off, as diagnostics that never stand for a row; `RUNS` also takes `qring_1.5`, `qring_8` and `qring_14.5` |
+| `make diag CSHUNT=1e-15` | the same with 1 fF more from every node to ground (ngspice's cshunt), with which the dc and step diagnostic runs complete |
+| `make overload` | the 1.5 FS overload deck, with gate tunnelling off (not yet run to its end: about 3 CPU hours) |
 | `make beat` | the dc deck at 0 FS started from a beat lock, fs/K_s put on C_f after the release, with and without the guard's forces, with gate tunnelling off (not yet run to its end: about 4 CPU hours each) |
-| `make diag CSHUNT=1e-15` | the same decks with 1 fF more from every node to ground (ngspice's cshunt), with which the dc and step diagnostic runs complete and the ramp does not |
 
 The copy of the kit's MOS library with gate tunnelling off is made in build/ from `$PDK_ROOT`
 at run time and differs from the kit only in swigate.
