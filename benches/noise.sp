@@ -52,6 +52,12 @@ xgmb pvgpb pvgnb vcmgm ipb inb ibiasb vdd 0 gm
 glpb ring ipb ring ipb 30u                       ; stand-in for ring P
 glnb ring inb ring inb 30u                       ; stand-in for ring N
 
+* OPERATING POINT GUESS
+* Both bias blocks start from a guess near their running state, because at ss_cold the operating
+* point otherwise failed gmin and source stepping and fell back to a transient start.
+.nodeset v(vbp)={vdd-0.62} v(vbpc)={vdd-0.72} v(vbn)=0.46 v(vbnc)=0.48 v(xbias.x)=0.32 v(xbias.kick)=0
+.nodeset v(vbpb)={vdd-0.62} v(vbpcb)={vdd-0.72} v(vbnb)=0.46 v(vbncb)=0.48 v(xbiasb.x)=0.32 v(xbiasb.kick)=0
+
 * INPUT NETWORK ALONE, read at the PVG nodes
 rspc inps inpc 100
 rsnc inns innc 100

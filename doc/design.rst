@@ -227,8 +227,9 @@ Whole-loop diagnostics
 ngspice 45 with the kit's PSP 103.6 stopped every whole-loop run a few clocks after the reset
 release at its default tolerances. At the tolerances that the slip guard needs a complete dc
 run takes 75 to 80 CPU minutes, and inside CI each whole-loop run gets one minute of the
-200-minute budget, so the whole-loop rows have no figure yet. Some runs also stop with
-'timestep too small' (at ff_hot and −0.8 FS during the supply ramp). ``make full`` runs the
+200-minute budget, so the whole-loop rows have no figure yet. Run to their end with the kit
+as installed, the dc decks also stop with 'timestep too small' (see the last item below).
+``make full`` runs the
 decks to their end with the kit as installed, and ``make diag`` runs them on a copy of the
 kit's MOS library that differs only in its gate-tunnelling switch. The figures of ``make
 diag`` are diagnostics of the circuit's function. They are not simulations of the kit and never
@@ -293,3 +294,12 @@ stand for a row.
   supply power 29.1 µW from 12.3 to 25.4 µs; then the run stopped with 'timestep too small' at
   25.44 µs, after 12191 CPU s. The window is 34 clocks, not the row's 64, so it is no dc
   figure.
+* Kit as installed with the reset held for 28 clocks (``make full`` at each corner on the
+  netlists of commit ccce8e5): at tt the dc decks at −0.8, 0 and +0.8 FS, the step and the
+  ramp stopped with 'timestep too small' at 11.52 µs, the clock edge that releases the core,
+  after 248 to 318 CPU s. The tt deck at 0 FS with gate tunnelling off and no added
+  capacitance stopped at the same edge. At ss_cold the dc decks at −0.8 and +0.8 FS and the
+  step stopped at 8.40 µs while the reset was held, and the 0 FS deck 12 clocks after the
+  release with codes of 7 to 9. At ff_hot the −0.8 FS deck stopped at 0.309 µs in the supply
+  ramp, and the 0 and +0.8 FS decks and the step had not stopped after 10 to 21 CPU minutes
+  and were not run to their end.

@@ -436,3 +436,32 @@ Whole channel with the guard connected
   points, that is fewer ring transitions a clock: f0 is the remaining lever, and the budget
   stays unmet.
 
+
+Review repairs, whole channel
+-----------------------------
+
+* **Stop at the release edge once the bias has settled.** With the reset held for 28 clocks,
+  the sign-off dc decks at tt run with the kit as installed and no time-out (``make full``)
+  stopped with 'timestep too small' at 11.52 µs at −0.8, 0 and +0.8 FS, exactly at the clock
+  edge that releases the core, after about 250 CPU s. With 14 held clocks the same decks had
+  run one to fifty clocks past the release. The 0 FS deck with gate tunnelling off and nothing
+  else changed stopped at the same edge (trouble at vbp), while with 1 fF more from every node
+  all three decks completed with errors of 0.000, 0.003 and 0.000 FS (``make diag``). So the
+  stop is not the tunnelling overflow alone, and nodes with almost no capacitance take part.
+  The step and ramp decks at tt stopped at the same edge. At ss_cold the dc decks at −0.8 and
+  +0.8 FS and the step deck stopped at 8.40 µs, a clock edge while the reset is held, and the
+  0 FS deck 12 clocks after the release, at 16.31 µs, with codes of 7 to 9 up to then. At
+  ff_hot the −0.8 FS deck stopped at 0.309 µs in the supply ramp, where the run with gate
+  tunnelling off went through. Open: the nodes that take part, and wire-load
+  estimates on them in the schematic.
+* **CI budget against the whole-loop runs.** All of CI must fit 200 CPU minutes to land on two
+  cores. The qring bench takes about 124 of them, so each of the 13 whole-loop runs gets one
+  minute, against the 75 to 80 CPU minutes that a complete dc run needs. Those rows stand
+  pending with their CPU need and the stops above, and their complete runs are the ``make
+  full`` and ``make diag`` targets. The clean-clone ``.ci/run`` of commit ccce8e5 printed
+  180 CPU minutes and 29 minutes of wall time on eight cores, shared with up to six other runs.
+* **Noise bench on a transient start at ss_cold.** With the second bias block that now feeds
+  the transconductor copy without the DAC, the operating point failed gmin and source
+  stepping at ss_cold and fell back to a transient start. Nodesets near the running state on
+  both bias blocks cure it, and the figures are unchanged (13.35 µVrms at ss_cold, 12.98 µVrms
+  at tt, ``noise`` bench).

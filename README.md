@@ -30,8 +30,10 @@ Every figure below is a schematic figure (no layout exists yet) from `signoff si
 named bench at each corner on the netlists of commit 02facba, and the same benches run in
 every `signoff run`. The whole-loop rows have no figure: inside CI each whole-loop run gets one
 minute of the 200-minute CI budget, far less than the 75 to 80 CPU minutes that a complete dc
-run needs, and ngspice stops some of them with 'timestep too small' (signoff/pending gives each
-row's reason). Diagnostic runs, which never stand for a row, complete with gate tunnelling off
+run needs. Run to their end with the kit as installed (`make full`), the dc decks stop with
+'timestep too small': at tt at the clock edge that releases the core, at ss_cold during the
+held reset (±0.8 FS) or 12 clocks after the release (0 FS), and at ff_hot and −0.8 FS in the
+supply ramp (signoff/pending gives each row's reason). Diagnostic runs, which never stand for a row, complete with gate tunnelling off
 and 1 fF from every node to ground: with the slip guard connected and the bias settled before
 the release, the dc error at tt was 0.000, 0.003 and 0.000 FS at −0.8, 0 and +0.8 FS, no clock
 was forced, and the supply power was 31.1 µW, in 4514 to 4730 CPU s a run (`make diag
@@ -103,7 +105,8 @@ While designing, one bench at one corner:
 All of `make test` must fit 200 CPU minutes, so that CI finishes within its 120 minutes on two
 cores. The nine qring runs take about 124 of them, the quantizer and re-arm benches 30, the
 other block benches and the Python tests about 17, and each of the 13 whole-loop runs gets one
-minute. `.ci/run` prints its wall and CPU time at the end. `make test` also runs
+minute. `.ci/run` prints its wall and CPU time at the end: 180 CPU minutes and 29 minutes of
+wall time for a clean clone of commit ccce8e5 on eight cores. `make test` also runs
 the SAFF divergence reproducer twelve times (tests/test_divergence.py) and fails the day that
 ngspice no longer stops in all of them, because the whole-loop rows stand pending on that
 fault.
