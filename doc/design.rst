@@ -301,5 +301,5 @@ stand for a row.
   capacitance stopped at the same edge. At ss_cold the dc decks at −0.8 and +0.8 FS and the
   step stopped at 8.40 µs while the reset was held, and the 0 FS deck 12 clocks after the
   release with codes of 7 to 9. At ff_hot the −0.8 FS deck stopped at 0.309 µs in the supply
-  ramp, and the 0 and +0.8 FS decks and the step had not stopped after 10 to 21 CPU minutes
-  and were not run to their end.
+  ramp, and the 0 and +0.8 FS decks and the step went past the release and had not stopped
+  after 55, 55 and 44 CPU minutes, when they were ended.
