@@ -27,7 +27,8 @@ RUNS = {"dc_n08": ("dc", {"vin_fs": -0.8}), "dc_0": ("dc", {"vin_fs": 0.0}),
         "overload": ("overload", {}), "beat": ("dc", {"vin_fs": 0.0}),
         "beat_noguard": ("dc", {"vin_fs": 0.0}), "qring_1.5": ("qring", {"lead": 1.5}),
         "qring_8": ("qring", {"lead": 8.0}), "qring_14.5": ("qring", {"lead": 14.5})}
-# The open-loop quantizer bench prints its own figures, or the time at which it stopped.
+# Figures that the decks print themselves: the qring bench prints all of its own, or the time
+# at which it stopped, and the whole-loop decks print power and PVG swing beside golvec.measure.
 DECK_FIGURES = ("code_errors", "forced_clocks", "lead_stages", "f0_mhz", "stopped at",
                 "power_uw", "pvg_swing_mv", "pvg_peak_mv")
 BEAT_RUNS = ("beat", "beat_noguard")
@@ -105,8 +106,11 @@ def run_one(name, corner, models, folder, cshunt=None):
             deck = deck.replace(old, new)
         bench = "beat"
     log = run_deck(deck, run_folder)
-    figures = []
-    if bench != "qring":
+    printed = DECK_FIGURES
+    if bench == "qring":
+        figures = []
+        printed += ("Total analysis time",)
+    else:
         env = dict(os.environ, SIGNOFF_DIR=str(run_folder), SIGNOFF_VDD=str(CORNERS[corner][2]))
         env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in params.items()})
         post = subprocess.run([sys.executable, "-m", "golvec.measure", bench], cwd=ROOT,
@@ -114,10 +118,7 @@ def run_one(name, corner, models, folder, cshunt=None):
         figures = post.stdout.strip().splitlines()
         if post.returncode != 0:
             figures.append(f"measure failed: {post.stderr.strip()}")
-    figures += [line.strip() for line in log.splitlines() if line.startswith(DECK_FIGURES)]
-    if bench == "qring":
-        figures += [line.strip() for line in log.splitlines()
-                    if line.startswith("Total analysis time")]
+    figures += [line.strip() for line in log.splitlines() if line.startswith(printed)]
     return name, figures
 
 
