@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # signoff runs the benches' post scripts as python3, which must be the environment's
 SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
-.PHONY: all deps run test pytest signoff loop repro diag full overload beat clean
+.PHONY: all deps layout plots run test pytest signoff loop repro diag full whole overload beat crossed clean
 
 all: run
 
@@ -20,15 +20,28 @@ $(VENV)/.installed: requirements.txt
 
 deps: $(VENV)/.installed
 
+# LAYOUT
+# The core's GDS is drawn from the kit's PCells by a klayout.db script, and signoff reads it from build/.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+build/layout/vcoint.gds: layout/vcoint.py
+	@mkdir -p build/layout
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) layout/vcoint.py $@
+
+layout: build/layout/vcoint.gds
+
+# The committed layout picture is made from the GDS by layout/plot.py.
+plots: layout
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) layout/plot.py build/layout/vcoint.gds doc/vcoint_layout.png
+
 # MAIN JOB
-run: deps
+run: deps layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
 
 # TESTS
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run -j $(JOBS) $$config; code=$$?; [ $$code -eq 0 ] || status=$$code; \
 	done; echo "pending rows:"; cat signoff/pending; exit $$status
@@ -60,12 +73,33 @@ full: deps
 diag: deps
 	$(PYTHON) -m golvec.diag $(RUNS) $(DIAG_FLAGS)
 
+# whole runs the dc decks at -0.8, 0 and +0.8 FS and the step deck inside signoff, on the
+# extracted core with the kit as installed, at CORNER, with a 150-minute time-out.
+whole: deps layout
+	@mkdir -p build/whole
+	@for level in -0.8 0.0 0.8; do \
+	  $(SIGNOFF) sim runs/whole.toml dcfull --corner $(CORNER) --at vin_fs=$$level \
+	    --out build/whole/dc_$(CORNER)_$$level > build/whole/dc_$(CORNER)_$$level.log 2>&1 & \
+	done; \
+	$(SIGNOFF) sim runs/whole.toml stepfull --corner $(CORNER) --out build/whole/step_$(CORNER) \
+	  > build/whole/step_$(CORNER).log 2>&1; wait; tail -n 4 build/whole/*_$(CORNER)*.log
+
 overload: deps
 	$(PYTHON) -m golvec.diag overload $(DIAG_FLAGS)
 
 # beat starts the loop from a beat lock (fs/K_s on C_f) with and without the guard's forces.
 beat: deps
 	$(PYTHON) -m golvec.diag beat beat_noguard $(DIAG_FLAGS)
+
+# CROSSED CORNERS OUTSIDE CI
+# Each block's shortest bench at the crossings of corners/crossed.toml, two runs at a time.
+CROSSED_BENCHES ?= ring quant dac noise startup bias_loop replica
+CROSSED_CORNERS ?= ss_hot_hv ff_hot_lv ff_wcs ss_bcs
+crossed: deps
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  echo "$$bench $$corner"; done; done | xargs -P 2 -n 2 sh -c \
+	  '$(SIGNOFF) sim corners/crossed.toml $$0 --corner $$1 --out build/crossed/$$0_$$1 > build/crossed/$$0_$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 
 clean:
 	rm -rf build spec

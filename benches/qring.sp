@@ -7,9 +7,11 @@ Phase quantizer on the VCO integrator rings, open loop at a fixed phase differen
 * The whole-loop tolerances, so that the guard's latches behave as they do in the channel.
 .option reltol=1e-4 vntol=1e-5
 
-* SUPPLY AND REFERENCE, ramped in 1 us as in the channel
-vdd vdd 0 pwl(0 0 1u {vdd})
-vref vref_source 0 pwl(0 0 1u 0.32)
+* SUPPLY AND REFERENCE
+* The run starts from the operating point with the bias settled, so few held clocks are needed.
+* The bias start-up from a supply ramp has its own bench.
+vdd vdd 0 {vdd}
+vref vref_source 0 0.32
 rref vref_source vref 10k
 crefpin vref 0 1p          $ estimate: reference pin and its wire
 vvcm vcm_source 0 0.6
@@ -22,11 +24,9 @@ rclk clk_source clk 1k
 
 * RESET
 * rst_n rises on the falling clock edge after hold clocks, and the synchronizer releases the
-* rings on the rising edge 1.5 clocks later, at code 8. 12 clocks are held here, against the
-* channel's 28, because every held clock costs CPU time. The bias is then within a few % at tt
-* and ff_hot and still settling at ss_cold, which moves both rings alike and leaves their phase
-* difference as it is.
-.param hold = 12
+* rings on the rising edge 1.5 clocks later, at code 8. Four held clocks clear the quantizer's
+* latches from whatever state the operating point left them in.
+.param hold = 4
 vrst rst_source 0 pwl(0 0 {hold*tclk} 0 {hold*tclk + 100p} {vdd})
 rrst rst_source rst_n 1k
 
@@ -98,12 +98,80 @@ xlpd15 vdd d15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 * BIAS
 xbias vref vbp vbpc vbn vbnc ibias vdd 0 bias
 
+* OPERATING POINT GUESS
+* The bias block also has a dead state, so its nodes start near the running state.
+.nodeset v(vbp)={vdd-0.62} v(vbpc)={vdd-0.72} v(vbn)=0.46 v(vbnc)=0.48 v(ibias)=0.46
+
 * ESTIMATED WIRE LOADS, as in the channel
 cwpvgp pvgp 0 30f   $ estimate: PVG net to gm
 cwpvgn pvgn 0 30f   $ estimate: as pvgp
 cwrst rst 0 15f     $ estimate: reset net to the PVG switch and both rings
 cwibias ibias 0 10f $ estimate: bias line to the core
 cwvcm vcm 0 10f     $ estimate: common-mode pin to the transconductor replica
+cwphp0 php0 0 2f $ estimate: route from the core to the quantizer
+cwphp1 php1 0 2f $ estimate: route from the core to the quantizer
+cwphp2 php2 0 2f $ estimate: route from the core to the quantizer
+cwphp3 php3 0 2f $ estimate: route from the core to the quantizer
+cwphp4 php4 0 2f $ estimate: route from the core to the quantizer
+cwphp5 php5 0 2f $ estimate: route from the core to the quantizer
+cwphp6 php6 0 2f $ estimate: route from the core to the quantizer
+cwphp7 php7 0 2f $ estimate: route from the core to the quantizer
+cwphp8 php8 0 2f $ estimate: route from the core to the quantizer
+cwphp9 php9 0 2f $ estimate: route from the core to the quantizer
+cwphp10 php10 0 2f $ estimate: route from the core to the quantizer
+cwphp11 php11 0 2f $ estimate: route from the core to the quantizer
+cwphp12 php12 0 2f $ estimate: route from the core to the quantizer
+cwphp13 php13 0 2f $ estimate: route from the core to the quantizer
+cwphp14 php14 0 2f $ estimate: route from the core to the quantizer
+cwphp15 php15 0 2f $ estimate: route from the core to the quantizer
+cwphpb0 phpb0 0 2f $ estimate: route from the core to the quantizer
+cwphpb1 phpb1 0 2f $ estimate: route from the core to the quantizer
+cwphpb2 phpb2 0 2f $ estimate: route from the core to the quantizer
+cwphpb3 phpb3 0 2f $ estimate: route from the core to the quantizer
+cwphpb4 phpb4 0 2f $ estimate: route from the core to the quantizer
+cwphpb5 phpb5 0 2f $ estimate: route from the core to the quantizer
+cwphpb6 phpb6 0 2f $ estimate: route from the core to the quantizer
+cwphpb7 phpb7 0 2f $ estimate: route from the core to the quantizer
+cwphpb8 phpb8 0 2f $ estimate: route from the core to the quantizer
+cwphpb9 phpb9 0 2f $ estimate: route from the core to the quantizer
+cwphpb10 phpb10 0 2f $ estimate: route from the core to the quantizer
+cwphpb11 phpb11 0 2f $ estimate: route from the core to the quantizer
+cwphpb12 phpb12 0 2f $ estimate: route from the core to the quantizer
+cwphpb13 phpb13 0 2f $ estimate: route from the core to the quantizer
+cwphpb14 phpb14 0 2f $ estimate: route from the core to the quantizer
+cwphpb15 phpb15 0 2f $ estimate: route from the core to the quantizer
+cwphn0 phn0 0 2f $ estimate: route from the core to the quantizer
+cwphn1 phn1 0 2f $ estimate: route from the core to the quantizer
+cwphn2 phn2 0 2f $ estimate: route from the core to the quantizer
+cwphn3 phn3 0 2f $ estimate: route from the core to the quantizer
+cwphn4 phn4 0 2f $ estimate: route from the core to the quantizer
+cwphn5 phn5 0 2f $ estimate: route from the core to the quantizer
+cwphn6 phn6 0 2f $ estimate: route from the core to the quantizer
+cwphn7 phn7 0 2f $ estimate: route from the core to the quantizer
+cwphn8 phn8 0 2f $ estimate: route from the core to the quantizer
+cwphn9 phn9 0 2f $ estimate: route from the core to the quantizer
+cwphn10 phn10 0 2f $ estimate: route from the core to the quantizer
+cwphn11 phn11 0 2f $ estimate: route from the core to the quantizer
+cwphn12 phn12 0 2f $ estimate: route from the core to the quantizer
+cwphn13 phn13 0 2f $ estimate: route from the core to the quantizer
+cwphn14 phn14 0 2f $ estimate: route from the core to the quantizer
+cwphn15 phn15 0 2f $ estimate: route from the core to the quantizer
+cwphnb0 phnb0 0 2f $ estimate: route from the core to the quantizer
+cwphnb1 phnb1 0 2f $ estimate: route from the core to the quantizer
+cwphnb2 phnb2 0 2f $ estimate: route from the core to the quantizer
+cwphnb3 phnb3 0 2f $ estimate: route from the core to the quantizer
+cwphnb4 phnb4 0 2f $ estimate: route from the core to the quantizer
+cwphnb5 phnb5 0 2f $ estimate: route from the core to the quantizer
+cwphnb6 phnb6 0 2f $ estimate: route from the core to the quantizer
+cwphnb7 phnb7 0 2f $ estimate: route from the core to the quantizer
+cwphnb8 phnb8 0 2f $ estimate: route from the core to the quantizer
+cwphnb9 phnb9 0 2f $ estimate: route from the core to the quantizer
+cwphnb10 phnb10 0 2f $ estimate: route from the core to the quantizer
+cwphnb11 phnb11 0 2f $ estimate: route from the core to the quantizer
+cwphnb12 phnb12 0 2f $ estimate: route from the core to the quantizer
+cwphnb13 phnb13 0 2f $ estimate: route from the core to the quantizer
+cwphnb14 phnb14 0 2f $ estimate: route from the core to the quantizer
+cwphnb15 phnb15 0 2f $ estimate: route from the core to the quantizer
 
 .csparam tclk = {tclk}
 .csparam tstop = {(hold + 19.1)*tclk}

@@ -113,6 +113,72 @@ xgphpb8 0 phpb8 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xgphn8 0 phn8 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xgphnb8 0 phnb8 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
+* ROUTES TO THE QUANTIZER
+cwphp0 php0 0 2f $ estimate: route from the core to the quantizer
+cwphp1 php1 0 2f $ estimate: route from the core to the quantizer
+cwphp2 php2 0 2f $ estimate: route from the core to the quantizer
+cwphp3 php3 0 2f $ estimate: route from the core to the quantizer
+cwphp4 php4 0 2f $ estimate: route from the core to the quantizer
+cwphp5 php5 0 2f $ estimate: route from the core to the quantizer
+cwphp6 php6 0 2f $ estimate: route from the core to the quantizer
+cwphp7 php7 0 2f $ estimate: route from the core to the quantizer
+cwphp8 php8 0 2f $ estimate: route from the core to the quantizer
+cwphp9 php9 0 2f $ estimate: route from the core to the quantizer
+cwphp10 php10 0 2f $ estimate: route from the core to the quantizer
+cwphp11 php11 0 2f $ estimate: route from the core to the quantizer
+cwphp12 php12 0 2f $ estimate: route from the core to the quantizer
+cwphp13 php13 0 2f $ estimate: route from the core to the quantizer
+cwphp14 php14 0 2f $ estimate: route from the core to the quantizer
+cwphp15 php15 0 2f $ estimate: route from the core to the quantizer
+cwphpb0 phpb0 0 2f $ estimate: route from the core to the quantizer
+cwphpb1 phpb1 0 2f $ estimate: route from the core to the quantizer
+cwphpb2 phpb2 0 2f $ estimate: route from the core to the quantizer
+cwphpb3 phpb3 0 2f $ estimate: route from the core to the quantizer
+cwphpb4 phpb4 0 2f $ estimate: route from the core to the quantizer
+cwphpb5 phpb5 0 2f $ estimate: route from the core to the quantizer
+cwphpb6 phpb6 0 2f $ estimate: route from the core to the quantizer
+cwphpb7 phpb7 0 2f $ estimate: route from the core to the quantizer
+cwphpb8 phpb8 0 2f $ estimate: route from the core to the quantizer
+cwphpb9 phpb9 0 2f $ estimate: route from the core to the quantizer
+cwphpb10 phpb10 0 2f $ estimate: route from the core to the quantizer
+cwphpb11 phpb11 0 2f $ estimate: route from the core to the quantizer
+cwphpb12 phpb12 0 2f $ estimate: route from the core to the quantizer
+cwphpb13 phpb13 0 2f $ estimate: route from the core to the quantizer
+cwphpb14 phpb14 0 2f $ estimate: route from the core to the quantizer
+cwphpb15 phpb15 0 2f $ estimate: route from the core to the quantizer
+cwphn0 phn0 0 2f $ estimate: route from the core to the quantizer
+cwphn1 phn1 0 2f $ estimate: route from the core to the quantizer
+cwphn2 phn2 0 2f $ estimate: route from the core to the quantizer
+cwphn3 phn3 0 2f $ estimate: route from the core to the quantizer
+cwphn4 phn4 0 2f $ estimate: route from the core to the quantizer
+cwphn5 phn5 0 2f $ estimate: route from the core to the quantizer
+cwphn6 phn6 0 2f $ estimate: route from the core to the quantizer
+cwphn7 phn7 0 2f $ estimate: route from the core to the quantizer
+cwphn8 phn8 0 2f $ estimate: route from the core to the quantizer
+cwphn9 phn9 0 2f $ estimate: route from the core to the quantizer
+cwphn10 phn10 0 2f $ estimate: route from the core to the quantizer
+cwphn11 phn11 0 2f $ estimate: route from the core to the quantizer
+cwphn12 phn12 0 2f $ estimate: route from the core to the quantizer
+cwphn13 phn13 0 2f $ estimate: route from the core to the quantizer
+cwphn14 phn14 0 2f $ estimate: route from the core to the quantizer
+cwphn15 phn15 0 2f $ estimate: route from the core to the quantizer
+cwphnb0 phnb0 0 2f $ estimate: route from the core to the quantizer
+cwphnb1 phnb1 0 2f $ estimate: route from the core to the quantizer
+cwphnb2 phnb2 0 2f $ estimate: route from the core to the quantizer
+cwphnb3 phnb3 0 2f $ estimate: route from the core to the quantizer
+cwphnb4 phnb4 0 2f $ estimate: route from the core to the quantizer
+cwphnb5 phnb5 0 2f $ estimate: route from the core to the quantizer
+cwphnb6 phnb6 0 2f $ estimate: route from the core to the quantizer
+cwphnb7 phnb7 0 2f $ estimate: route from the core to the quantizer
+cwphnb8 phnb8 0 2f $ estimate: route from the core to the quantizer
+cwphnb9 phnb9 0 2f $ estimate: route from the core to the quantizer
+cwphnb10 phnb10 0 2f $ estimate: route from the core to the quantizer
+cwphnb11 phnb11 0 2f $ estimate: route from the core to the quantizer
+cwphnb12 phnb12 0 2f $ estimate: route from the core to the quantizer
+cwphnb13 phnb13 0 2f $ estimate: route from the core to the quantizer
+cwphnb14 phnb14 0 2f $ estimate: route from the core to the quantizer
+cwphnb15 phnb15 0 2f $ estimate: route from the core to the quantizer
+
 * SYMMETRIC STATE
 * Every stage starts with ph = phb, alternating between vdd and vdd/2 along the ring. The main
 * run leaves this state through the holds. The second run, with rst low, gets no deliberate

@@ -45,4 +45,68 @@ cwpvgn pvgn vss 30f   $ estimate: as pvgp
 cwrst rst vss 15f     $ estimate: reset net to the PVG switch and both rings
 cwibias ibias vss 10f $ estimate: bias line to the core
 cwvcm vcm vss 10f     $ estimate: common-mode pin to the transconductor replica
+cwphp0 php0 vss 2f $ estimate: route from the core to the quantizer
+cwphp1 php1 vss 2f $ estimate: route from the core to the quantizer
+cwphp2 php2 vss 2f $ estimate: route from the core to the quantizer
+cwphp3 php3 vss 2f $ estimate: route from the core to the quantizer
+cwphp4 php4 vss 2f $ estimate: route from the core to the quantizer
+cwphp5 php5 vss 2f $ estimate: route from the core to the quantizer
+cwphp6 php6 vss 2f $ estimate: route from the core to the quantizer
+cwphp7 php7 vss 2f $ estimate: route from the core to the quantizer
+cwphp8 php8 vss 2f $ estimate: route from the core to the quantizer
+cwphp9 php9 vss 2f $ estimate: route from the core to the quantizer
+cwphp10 php10 vss 2f $ estimate: route from the core to the quantizer
+cwphp11 php11 vss 2f $ estimate: route from the core to the quantizer
+cwphp12 php12 vss 2f $ estimate: route from the core to the quantizer
+cwphp13 php13 vss 2f $ estimate: route from the core to the quantizer
+cwphp14 php14 vss 2f $ estimate: route from the core to the quantizer
+cwphp15 php15 vss 2f $ estimate: route from the core to the quantizer
+cwphpb0 phpb0 vss 2f $ estimate: route from the core to the quantizer
+cwphpb1 phpb1 vss 2f $ estimate: route from the core to the quantizer
+cwphpb2 phpb2 vss 2f $ estimate: route from the core to the quantizer
+cwphpb3 phpb3 vss 2f $ estimate: route from the core to the quantizer
+cwphpb4 phpb4 vss 2f $ estimate: route from the core to the quantizer
+cwphpb5 phpb5 vss 2f $ estimate: route from the core to the quantizer
+cwphpb6 phpb6 vss 2f $ estimate: route from the core to the quantizer
+cwphpb7 phpb7 vss 2f $ estimate: route from the core to the quantizer
+cwphpb8 phpb8 vss 2f $ estimate: route from the core to the quantizer
+cwphpb9 phpb9 vss 2f $ estimate: route from the core to the quantizer
+cwphpb10 phpb10 vss 2f $ estimate: route from the core to the quantizer
+cwphpb11 phpb11 vss 2f $ estimate: route from the core to the quantizer
+cwphpb12 phpb12 vss 2f $ estimate: route from the core to the quantizer
+cwphpb13 phpb13 vss 2f $ estimate: route from the core to the quantizer
+cwphpb14 phpb14 vss 2f $ estimate: route from the core to the quantizer
+cwphpb15 phpb15 vss 2f $ estimate: route from the core to the quantizer
+cwphn0 phn0 vss 2f $ estimate: route from the core to the quantizer
+cwphn1 phn1 vss 2f $ estimate: route from the core to the quantizer
+cwphn2 phn2 vss 2f $ estimate: route from the core to the quantizer
+cwphn3 phn3 vss 2f $ estimate: route from the core to the quantizer
+cwphn4 phn4 vss 2f $ estimate: route from the core to the quantizer
+cwphn5 phn5 vss 2f $ estimate: route from the core to the quantizer
+cwphn6 phn6 vss 2f $ estimate: route from the core to the quantizer
+cwphn7 phn7 vss 2f $ estimate: route from the core to the quantizer
+cwphn8 phn8 vss 2f $ estimate: route from the core to the quantizer
+cwphn9 phn9 vss 2f $ estimate: route from the core to the quantizer
+cwphn10 phn10 vss 2f $ estimate: route from the core to the quantizer
+cwphn11 phn11 vss 2f $ estimate: route from the core to the quantizer
+cwphn12 phn12 vss 2f $ estimate: route from the core to the quantizer
+cwphn13 phn13 vss 2f $ estimate: route from the core to the quantizer
+cwphn14 phn14 vss 2f $ estimate: route from the core to the quantizer
+cwphn15 phn15 vss 2f $ estimate: route from the core to the quantizer
+cwphnb0 phnb0 vss 2f $ estimate: route from the core to the quantizer
+cwphnb1 phnb1 vss 2f $ estimate: route from the core to the quantizer
+cwphnb2 phnb2 vss 2f $ estimate: route from the core to the quantizer
+cwphnb3 phnb3 vss 2f $ estimate: route from the core to the quantizer
+cwphnb4 phnb4 vss 2f $ estimate: route from the core to the quantizer
+cwphnb5 phnb5 vss 2f $ estimate: route from the core to the quantizer
+cwphnb6 phnb6 vss 2f $ estimate: route from the core to the quantizer
+cwphnb7 phnb7 vss 2f $ estimate: route from the core to the quantizer
+cwphnb8 phnb8 vss 2f $ estimate: route from the core to the quantizer
+cwphnb9 phnb9 vss 2f $ estimate: route from the core to the quantizer
+cwphnb10 phnb10 vss 2f $ estimate: route from the core to the quantizer
+cwphnb11 phnb11 vss 2f $ estimate: route from the core to the quantizer
+cwphnb12 phnb12 vss 2f $ estimate: route from the core to the quantizer
+cwphnb13 phnb13 vss 2f $ estimate: route from the core to the quantizer
+cwphnb14 phnb14 vss 2f $ estimate: route from the core to the quantizer
+cwphnb15 phnb15 vss 2f $ estimate: route from the core to the quantizer
 .ends golvec
