@@ -190,8 +190,8 @@ Blocks
    * - rings
      - ring
      - 136 each
-     - f0 3.05 MHz, K_s 24.5 MHz/V, 13.7 µA for both rings, gm and replica plus ibias
-       (``ring`` bench)
+     - 1.08 µm devices, f0 3.035 MHz and 154.7 kHz from the nearest stall on the extracted
+       core (``vcoint`` bench), K_s near 25 MHz/V (``ring`` bench)
    * - quantizer
      - saff, xorf, pfd, guard, rstsync
      - 1068
@@ -220,6 +220,89 @@ the transconductor replica, driven from the bench's 0.6 V input common mode. The
 has a vdd pin for its transmission-gate reset switch. The quantizer has no db outputs and each DAC unit makes its
 own complement, because ngspice 45 mishandles a subcircuit header of more than 99 ports on
 one line, which the flattened sign-off deck produces.
+
+Layout
+------
+
+The VCO integrator core (cell vcoint: both rings and the transconductor with its replica) is
+drawn by layout/vcoint.py, a klayout.db script that places the kit's PCells one at a time and
+writes build/layout/vcoint.gds. The rings are one cell placed twice, side by side in one
+orientation, each in its own substrate guard ring with one n-well and a 1 µm ntap row. Each
+ring array has a dummy stage at both ends whose devices are shorted to their rail. The stages
+are interleaved (0, 15, 1, 14, ...), so no connection spans more than two stages and no wire
+runs back along the array. All ph tracks lie below all phb tracks, with an empty track between
+the two halves of the ring, which keeps the coupling between the two nets of one stage near
+1.4 fF.
+
+The transconductor sits below the rings. The input pair and the replica are split into four
+20 µm/4 µm units each, in two rows (ABCCBA over CABBAC) with dummies at the row ends, so the
+three share one centroid, inside their own guard ring. The two R_s and the replica resistor are
+interleaved between dummy resistors (dummy, R_s P, replica, R_s N, dummy) in a second guard
+ring. Every port of vcoint is labelled on Metal2 in the top cell, and the phase pins lie on the
+ring tracks, so the route to the quantizer is still an estimate (2 fF a phase, in
+spice/golvec.spice and the benches).
+
+.. image:: vcoint_layout.png
+
+The core is 28,372 µm² (bounding box), passes the kit's KLayout DRC deck with no violation, and
+matches its schematic in LVS (283 devices, 71 ports), all in ``signoff run
+signoff/vcoint.toml``. Extraction (capacitance only) adds 8.8 to 14 fF to each phase net and
+about 45 fF to each ring rail against the 2 fF and 5 fF that the schematic had estimated. The
+ring devices were shortened from 1.155 to 1.08 µm to bring f0 back between the stalls (design
+failures). Every bench that instantiates vcoint in ``signoff run signoff/golvec.toml`` runs on
+the extracted core.
+
+Mismatch
+--------
+
+The ``offset`` bench is one mismatch sample a run, with the kit's mismatch models and a fixed
+seed. It holds 16 DAC units, each its own instance, at the operating point, and runs the
+transconductor and both rings, open loop, for about two ring periods after the release. At DC
+each R_in carries its side's DAC current and the rings in lock hold fP − fN + K_s ΔV_pvg at
+zero on average. At zero input every unit is on for half of the clocks, because the run of ones
+rotates, so its source and sink errors reach both PVG nodes alike and set gain but no offset.
+The offset that the channel reads is therefore (fP − fN)/K_s, which holds the pair, its
+resistors and the rings.
+
+Over 20 seeds at tt the offset sigma is 0.59 mV (stretch row offset_sigma, limit 1 mV), the
+transconductor pair alone 0.61 mV, and the unit current errors have a sigma of 0.98 %. Three
+seeds with only resistor mismatch gave pair offsets of −0.34, 0.05 and −0.69 mV, so the R_s
+pair is a large share. The per-unit errors of the first five seeds, in % of the mean unit
+current (du0 to du15), are kept for the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - du0 to du15 (%)
+   * - 1
+     - −0.182 −0.041 0.402 −0.448 0.065 −0.840 −0.450 2.351 −0.326 0.357 −1.611 −1.122 −0.592
+       0.825 0.407 1.460
+   * - 2
+     - −0.910 −0.288 0.662 0.122 −0.991 1.101 −0.568 1.666 −0.064 −0.438 0.694 0.448 0.753
+       1.890 −0.147 0.158
+   * - 3
+     - 0.052 1.329 −2.529 −0.252 −2.047 −0.452 0.854 −0.777 −2.595 −0.999 −0.621 0.313 −0.667
+       −0.622 −0.264 −0.910
+   * - 4
+     - −0.788 0.104 −0.097 −0.149 −1.354 −0.228 −1.596 −0.827 −1.308 −0.439 −1.091 0.776 −1.021
+       −1.297 −1.009 −0.320
+   * - 5
+     - −1.280 2.990 −0.108 −1.316 −1.736 0.216 −0.077 −0.200 −2.314 0.487 0.283 −0.421 0.269
+       −0.513 0.428 −0.096
+
+These seeds were run by ngspice directly with the run deck of the bench and the kit's mismatch
+sections, two at a time; ``signoff run`` computes the row's sigma from its own 20 samples. The
+bias block's replica stacks are written with m, which shares one width draw among the copies.
+That moves the common unit current and the source-to-sink balance of all units alike, and not
+the offset. The mismatch bench runs the core on its schematic, because it reads the two ring
+rails through ammeters.
+
+The DAC bench drives every unit from its own XOR cell, as in the channel. The on and off charge
+of one transition sum to −0.023, −0.012 and −0.019 fC at tt, ss_cold and ff_hot, 0.10 to
+0.18 % of I_u·Ts against an aim of 0.05 % (stretch row dac_switch_charge_sum). It comes from
+the unit's own complement, whose lag makes one of the two edges break-before-make at the four
+switches. The model is to carry each unit's summed charge, so that SFDR shows its effect.
 
 Whole-loop diagnostics
 ----------------------

@@ -97,7 +97,7 @@ Second round
 ------------
 
 The first transistor cut was run and read as netlists, and the revised plan was read again.
-Each finding below was worked into the circuits of the second cut. Cases C1 and C3 come from a
+Each finding below was worked into the circuits of the second cut. Cases C1 to C3 come from a
 separate reading of the plan against the specification.
 
 .. list-table::
@@ -188,6 +188,18 @@ separate reading of the plan against the specification.
      - ``tests/test_loop.py``, ``make loop``, ``rearm`` bench (no forced clock at tt, ss_cold
        and ff_hot), ``make diag`` (whole loop in lock, forces connected). Its forcing in lock in
        earlier whole-loop runs came from ngspice's default tolerances (see the design failures).
+   * - C2
+     - A switching error within the plan's 0.13 fC per transition changes the DAC error by about
+       0.004 FS between zero input and the −1 dBFS peaks, where fewer units switch each clock.
+       That is a second harmonic near −52 dB, which a model with static unit errors and the DC
+       rows both miss.
+     - hides an SFDR failure
+     - The DAC bench drives every unit from its own XOR cell at each corner and prints the sum of
+       the on and off charge per transition. A stretch row holds it to 0.05 % of I_u·Ts. The sum
+       is 0.10 to 0.18 % of I_u·Ts, set by the unit's own complement, whose lag makes one edge
+       break-before-make at the four switches. The model is to carry each unit's summed charge.
+     - ``dac`` bench at every corner (q_switch_sum_fc, stretch row dac_switch_charge_sum), the
+       model's sfdr row (later work)
    * - C3
      - A current source below each R_s fixes the drain current, so K_s is near zero, while one
        shared tail source makes the pair fully differential.

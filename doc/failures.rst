@@ -465,3 +465,68 @@ Review repairs, whole channel
   stepping at ss_cold and fell back to a transient start. Nodesets near the running state on
   both bias blocks cure it, and the figures are unchanged (13.35 µVrms at ss_cold, 12.98 µVrms
   at tt, ``noise`` bench).
+
+Drawn core, mismatch and crossed corners
+----------------------------------------
+
+* **Ring frequency with the drawn wiring.** The first extraction of the drawn core put 8.8 to
+  14 fF of wire on each phase net (mean 11 fF) against the 2 fF estimate, and 42 to 45 fF on
+  the ring rails against 5 fF. f0 fell by 5.5 to 8 %, and its distance from the rotation stalls
+  fell to 36.6 kHz at tt and 39.4 kHz at ss_cold (limit 50 kHz, ring bench on the extracted
+  core). The ring devices were shortened from 1.155 to 1.08 µm at the same widths. On the
+  extracted core with the drawn transconductor the distance is 154.7, 122.0 and 151.8 kHz at
+  tt, ss_cold and ff_hot (f0 3.035, 2.682 and 3.368 MHz, ``vcoint`` bench in ``signoff run
+  signoff/vcoint.toml``). Trials at 1.10 and 1.05 µm gave 77 kHz at ss_cold and 84 kHz at tt.
+* **Phase-net coupling in the ring layout.** With ph and phb of one stage on adjacent tracks,
+  the first layout coupled 4.4 fF between ph1 and phb1 and 10 to 19.5 fF on a phase. All ph
+  tracks now lie below all phb tracks, an empty track separates the two halves of the ring,
+  and the gate poly is narrowed in the track region: 1.4 fF between ph1 and phb1 and 8.8 to
+  14 fF a phase.
+* **First DRC passes of the core.** Off-grid gate centres for l = 1.155 µm, 0.14 µm pSD gaps
+  between PMOS columns, gate contact pads under the Metal1 minimum area, notches at the guard
+  ring corners, pSD of the substrate strips 0.27 µm from the NMOS gates of the transconductor
+  (pSD.j, 14 cases), Metal2 pads of the via stacks under minimum area, and a via of the
+  assembly overlapping one of the transconductor. Each was mended in the layout script, and
+  the core passes the kit's deck with no violation.
+* **No operating point in the mismatch bench.** With guesses for the bias outputs alone, gmin
+  and source stepping failed. Guesses for the bias block's sense node and kick and for both
+  rings' held patterns cure it. Gear integration at 3 to 5 ns steps put the ring frequency
+  difference 0.5 to 3 kHz off a 1 ns run, so the bench uses the trapezoidal rule at 4 ns and
+  averages 16 stages (within 0.1 to 0.45 kHz of the 1 ns run).
+* **Summed DAC switch charge above its aim.** With every unit driven by its own XOR cell, the
+  on and off charge of one transition sum to −0.023, −0.012 and −0.019 fC at tt, ss_cold and
+  ff_hot, 0.10 to 0.18 % of I_u·Ts against an aim of 0.05 % (``dac`` bench). The unit makes its
+  own complement, whose lag makes one edge break-before-make at the four switches, and the
+  switch common nodes move 10 to 26 mV within 0.3 ns of each edge. Not mended yet. The stretch
+  row dac_switch_charge_sum prints it, and the model is to carry it.
+* **Bias start-up that never releases (crossed corner).** With ff MOS at 1.32 V and 70 °C and
+  wcs resistors, the start-up node rests at 0.46 V, the kicks stay partly on, the bias block
+  draws 11.4 µA instead of about 5 µA, and the bias loop has −38 dB of gain (``make crossed``).
+  The weak pull-up grows with ff PMOS and supply, while the sense current follows I_ref, which
+  wcs resistors make smaller. Attempt 1: xsdn doubled (w 0.6 µm, l 2 µm). The start-up then
+  released at ff_wcs (settling 9.0 µs) but the settling grew to 10.5 µs at tt, 12.3 µs at
+  ss_cold and 13.7 µs with ff MOS at 1.08 V (limit 10 µs), so it was reverted.
+  Attempts 2 to 4 gave the start-up a hold that doubles the pull-down once it has released. The
+  release threshold, measured at the running point, spreads from 48 % of the running current
+  (ss MOS, 1.08 V, bcs resistors) to 108 % at ff_wcs, because the pull-up gives 80 nA at
+  ss_cold, 93 nA at 1.08 V and 147 nA at 1.32 V with ff MOS while the sense current follows
+  I_ref within 0.3 %. Attempt 2 (hold as a copy of xsdn, switched by stb) released at ff_wcs
+  and met every corner from the 1 µs ramp, but ngspice stopped the 100 µs ramp at ff_wcs at
+  45.9 µs. Attempt 3 (hold at 0.4 of xsdn) stopped the 100 µs ramp at ff_hot, and the bias loop
+  found no operating point at ss_bcs. Attempt 4 (attempt 2 with wire estimates on the start-up
+  nodes) settled in 10.75 µs at ss_cold and 10.06 µs at ss_bcs and stopped at 1.15 µs at tt.
+  The hold is a latch that crosses its trip point slowly near 0.6 V in the slow ramp. None was
+  kept. Still open: a release sensed on x against a fraction of vref, which does not depend on
+  the pull-up's supply sensitivity.
+* **DAC balance at the crossed corners.** +0.64 % with ff MOS at 1.08 V and −0.61 % at ff_wcs
+  once its start-up is released (limit ±0.5 %, ``dac`` bench). The leakage return xmlk has its
+  gate at vdd, so its current depends on the supply (2.95 nA at 1.08 V against 12.2 nA at
+  1.32 V, ff, 70 °C), while the sinks' tunnelling does not. The return that would null the
+  balance is 11.6 nA at ff_hot, 9.7 nA at ff_hot_lv, 8.4 nA at ff_wcs and 2.2 nA at tt, so no
+  size with the gate at vdd meets both crossings, and the present size is the best compromise.
+  Attempt 1: the gate on a three-diode node near 1 V fed from the kick inverter, eight times
+  the area, balanced within −0.11 to +0.36 % at all seven corners at the operating point, but
+  the bias settled in 14.7 µs at tt and 17.1 µs with ff MOS at 1.08 V, because the 2 pF gate
+  charges from 165 nA. Attempt 2: the same fed from vdd, 14.5 and 16.7 µs. Attempt 3: the sink
+  reference at 4 I_ref, +0.54 % at ff_hot_lv. None was kept. Still open: a return gate
+  referenced to vss that is charged during the kick.

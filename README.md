@@ -115,9 +115,13 @@ Longer runs, whose results are recorded in doc/design.rst and doc/failures.rst:
 
 | Command | What it runs |
 |---|---|
+| `make layout` | draws the VCO integrator core into build/layout/vcoint.gds (also run by `make run` and `make test`) |
+| `make plots` | the layout picture doc/vcoint_layout.png, made from that GDS by layout/plot.py |
+| `make crossed` | each block's shortest bench at the crossed corners of corners/crossed.toml (doc/corners.rst) |
+| `make whole` | the dc decks at −0.8, 0 and +0.8 FS and the step deck at `CORNER` inside signoff, on the extracted core with the kit as installed and a 150-minute time-out (runs/whole.toml) |
 | `make loop` | sampled-loop calculation: phase margin, step swing, overload, beat locks and the re-arm sweep over K_s ±40 % and R, C ±10 % |
 | `make repro` | the twelve reproducer runs with the kit as installed and with gate tunnelling off |
-| `make full` | the complete dc (three levels), step and ramp decks at `CORNER` (default tt) with the kit as installed and no time-out; `RUNS` picks decks |
+| `make full` | the complete dc (three levels), step and ramp decks at `CORNER` (default tt), run by ngspice directly on the schematic core with the kit as installed and no time-out; `RUNS` picks decks |
 | `make diag` | the same decks with gate tunnelling off, as diagnostics that never stand for a row; `RUNS` also takes `qring_1.5`, `qring_8` and `qring_14.5` |
 | `make diag CSHUNT=1e-15` | the same with 1 fF more from every node to ground (ngspice's cshunt), with which the dc and step diagnostic runs complete |
 | `make overload` | the 1.5 FS overload deck, with gate tunnelling off (not yet run to its end: about 3 CPU hours) |
