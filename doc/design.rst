@@ -386,3 +386,20 @@ stand for a row.
   release with codes of 7 to 9. At ff_hot the −0.8 FS deck stopped at 0.309 µs in the supply
   ramp, and the 0 and +0.8 FS decks and the step went past the release and had not stopped
   after 55, 55 and 44 CPU minutes, when they were ended.
+* Diagnostics at the other corners (``make diag RUNS="dc_n08 dc_0 dc_p08" CSHUNT=1e-15`` at
+  ss_cold and ff_hot, commit 293ebcf, schematic core before it was drawn): every dc deck
+  completed 80 clocks after the release. At ss_cold the errors were 0.006, 0.000 and 0.006 FS at
+  −0.8, 0 and +0.8 FS and the supply power 23.5 µW, in 8035 to 8185 CPU s. At ff_hot the errors
+  were 0.000 at each level and the supply power 43.2 to 43.5 µW, in 8535 to 8567 CPU s. The six
+  runs shared eight cores with block benches and the layout work.
+* Kit as installed on the extracted core, inside signoff with a 150-minute time-out (the
+  dcfull, stepfull and rampfull benches of runs/whole.toml, ``make whole``): the step deck at tt
+  completed with a peak differential PVG swing of 16.7 mV for the full-scale step (limit
+  30 mV), in 3637 CPU s. This is the first whole-loop figure with the kit as installed, but
+  inside CI the run meets its half-minute time-out. Every other run stopped with 'timestep too
+  small': at tt the 0 FS deck at the release edge (11.52 µs, 393 CPU s) and the −0.8 FS deck
+  4.5 µs after it (1352 CPU s); at ss_cold the −0.8 FS deck and the step in the supply ramp
+  (0.58 and 0.61 µs) and the 0 and +0.8 FS decks at 8.01 µs with the reset held; at ff_hot the
+  dc decks at 8.01 to 9.57 µs with the reset held and the step at the release edge. The +0.8 FS
+  deck and the ramp at tt ran past the release; they are listed with their state in
+  signoff/pending.
