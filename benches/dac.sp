@@ -258,8 +258,9 @@ xcore gmp gmn vcm ibiascore rst php0 php1 php2 php3 php4 php5 php6 php7 php8 php
 
 * STARTING POINT
 * The bias block also has a dead state. The noise run solves its own operating point from scratch,
-* so every operating point is started near the running one.
-.nodeset v(vbp)=0.6 v(vbpc)=0.5 v(vbn)=0.44 v(vbnc)=0.46 v(xbias.x)=0.32 v(xbias.kick)=0
+* so every operating point is started near the running one, which follows the supply. With a
+* fixed vbp guess ngspice found no operating point at ss_cold on the extracted core.
+.nodeset v(vbp)={vdd-0.62} v(vbpc)={vdd-0.72} v(vbn)=0.46 v(vbnc)=0.48 v(xbias.x)=0.32 v(xbias.kick)=0
 
 .control
 tran 1n 14.95u 0 5n

@@ -7,11 +7,9 @@ Phase quantizer on the VCO integrator rings, open loop at a fixed phase differen
 * The whole-loop tolerances, so that the guard's latches behave as they do in the channel.
 .option reltol=1e-4 vntol=1e-5
 
-* SUPPLY AND REFERENCE
-* The run starts from the operating point with the bias settled, so few held clocks are needed.
-* The bias start-up from a supply ramp has its own bench.
-vdd vdd 0 {vdd}
-vref vref_source 0 0.32
+* SUPPLY AND REFERENCE, ramped in 1 us as in the channel
+vdd vdd 0 pwl(0 0 1u {vdd})
+vref vref_source 0 pwl(0 0 1u 0.32)
 rref vref_source vref 10k
 crefpin vref 0 1p          $ estimate: reference pin and its wire
 vvcm vcm_source 0 0.6
@@ -24,9 +22,11 @@ rclk clk_source clk 1k
 
 * RESET
 * rst_n rises on the falling clock edge after hold clocks, and the synchronizer releases the
-* rings on the rising edge 1.5 clocks later, at code 8. Four held clocks clear the quantizer's
-* latches from whatever state the operating point left them in.
-.param hold = 4
+* rings on the rising edge 1.5 clocks later, at code 8. 12 clocks are held here, against the
+* channel's 28, because every held clock costs CPU time. The bias is then within a few % at tt
+* and ff_hot and still settling at ss_cold, which moves both rings alike and leaves their phase
+* difference as it is.
+.param hold = 12
 vrst rst_source 0 pwl(0 0 {hold*tclk} 0 {hold*tclk + 100p} {vdd})
 rrst rst_source rst_n 1k
 
@@ -97,10 +97,6 @@ xlpd15 vdd d15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * BIAS
 xbias vref vbp vbpc vbn vbnc ibias vdd 0 bias
-
-* OPERATING POINT GUESS
-* The bias block also has a dead state, so its nodes start near the running state.
-.nodeset v(vbp)={vdd-0.62} v(vbpc)={vdd-0.72} v(vbn)=0.46 v(vbnc)=0.48 v(ibias)=0.46
 
 * ESTIMATED WIRE LOADS, as in the channel
 cwpvgp pvgp 0 30f   $ estimate: PVG net to gm

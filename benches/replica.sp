@@ -107,6 +107,11 @@ xgphpb8 0 phpb8 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xgphn8 0 phn8 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xgphnb8 0 phnb8 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 
+* OPERATING POINT GUESS
+* The bias block also has a dead state, so its nodes start near the running state. Without this
+* guess ngspice found no operating point at ss_cold on the extracted core.
+.nodeset v(vbp)={vdd-0.62} v(vbpc)={vdd-0.72} v(vbn)=0.46 v(vbnc)=0.48 v(ibias)=0.46 v(xbias.x)=0.32 v(xbias.kick)=0
+
 * LOOP BREAK, bench stand-ins
 * The loop closes inside the transconductor, so it is opened by impedance: a test current into the
 * shared node gives Z_closed, and the same test with ibias held at AC ground gives Z_dead. Then

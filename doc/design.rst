@@ -264,8 +264,10 @@ rotates, so its source and sink errors reach both PVG nodes alike and set gain b
 The offset that the channel reads is therefore (fP − fN)/K_s, which holds the pair, its
 resistors and the rings.
 
-Over 20 seeds at tt the offset sigma is 0.59 mV (stretch row offset_sigma, limit 1 mV), the
-transconductor pair alone 0.61 mV, and the unit current errors have a sigma of 0.98 %. Three
+Over its 20 seeds at tt ``signoff run`` finds an offset sigma of 0.64 mV (stretch row
+offset_sigma, limit 1 mV). In a separate set of 20 seeds run by ngspice directly the sigma was
+0.59 mV, the transconductor pair alone 0.61 mV, and the unit current errors had a sigma of
+0.98 %. Three
 seeds with only resistor mismatch gave pair offsets of −0.34, 0.05 and −0.69 mV, so the R_s
 pair is a large share. The per-unit errors of the first five seeds, in % of the mean unit
 current (du0 to du15), are kept for the model:
@@ -291,8 +293,8 @@ current (du0 to du15), are kept for the model:
      - −1.280 2.990 −0.108 −1.316 −1.736 0.216 −0.077 −0.200 −2.314 0.487 0.283 −0.421 0.269
        −0.513 0.428 −0.096
 
-These seeds were run by ngspice directly with the run deck of the bench and the kit's mismatch
-sections, two at a time; ``signoff run`` computes the row's sigma from its own 20 samples. The
+These seeds come from that direct set, which used the run deck of the bench with the kit's
+mismatch sections. The
 bias block's replica stacks are written with m, which shares one width draw among the copies.
 That moves the common unit current and the source-to-sink balance of all units alike, and not
 the offset. The mismatch bench runs the core on its schematic, because it reads the two ring
@@ -396,10 +398,10 @@ stand for a row.
   dcfull, stepfull and rampfull benches of runs/whole.toml, ``make whole``): the step deck at tt
   completed with a peak differential PVG swing of 16.7 mV for the full-scale step (limit
   30 mV), in 3637 CPU s. This is the first whole-loop figure with the kit as installed, but
-  inside CI the run meets its half-minute time-out. Every other run stopped with 'timestep too
+  inside CI the run meets its time-out. Every other run stopped with 'timestep too
   small': at tt the 0 FS deck at the release edge (11.52 µs, 393 CPU s) and the −0.8 FS deck
-  4.5 µs after it (1352 CPU s); at ss_cold the −0.8 FS deck and the step in the supply ramp
-  (0.58 and 0.61 µs) and the 0 and +0.8 FS decks at 8.01 µs with the reset held; at ff_hot the
-  dc decks at 8.01 to 9.57 µs with the reset held and the step at the release edge. The +0.8 FS
-  deck and the ramp at tt ran past the release; they are listed with their state in
-  signoff/pending.
+  4.5 µs after it (1352 CPU s); at ss_cold the −0.8 and 0 FS decks in the supply ramp (0.64 and
+  0.58 µs) and the +0.8 FS deck and the step at 9.57 µs with the reset held; at ff_hot the dc
+  decks at 8.01 to 10.35 µs with the reset held and the step at the release edge. At tt the
+  +0.8 FS deck stopped 68 of its 80 clocks after the release (38.23 µs, 5812 CPU s), and the
+  ramp had not stopped after 23 CPU minutes when it was ended.

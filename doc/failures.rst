@@ -530,3 +530,13 @@ Drawn core, mismatch and crossed corners
   charges from 165 nA. Attempt 2: the same fed from vdd, 14.5 and 16.7 µs. Attempt 3: the sink
   reference at 4 I_ref, +0.54 % at ff_hot_lv. None was kept. Still open: a return gate
   referenced to vss that is charged during the kick.
+* **qring started from an operating point.** To save the held clocks' CPU time, the qring bench
+  was started from the operating point with four held clocks in place of the supply ramp and
+  twelve. On the extracted core the operating point failed at ss_cold (gmin and source
+  stepping and the transient start all failed, with guesses for every bias node), so all three
+  ss_cold cases gave no figure in CI. The bench was returned to the 1 µs supply ramp and twelve
+  held clocks.
+* **Operating points on the extracted core.** In CI the dac and replica benches found no
+  operating point at ss_cold once the core was extracted, the dac bench with a fixed vbp guess
+  of 0.6 V and the replica bench with none. Guesses that follow the supply (vbp at vdd − 0.62 V,
+  vbpc at vdd − 0.72 V) cure both, with the figures at tt and ff_hot unchanged.

@@ -26,38 +26,48 @@ design failures in doc/failures.rst.
 
 ## Results
 
-Every figure below is a schematic figure (no layout exists yet) from `signoff sim` of the
-named bench at each corner on the netlists of commit 02facba, and the same benches run in
-every `signoff run`. The whole-loop rows have no figure: inside CI each whole-loop run gets one
-minute of the 200-minute CI budget, far less than the 75 to 80 CPU minutes that a complete dc
-run needs. Run to their end with the kit as installed (`make full`), the dc decks stop with
-'timestep too small': at tt at the clock edge that releases the core, at ss_cold during the
-held reset (±0.8 FS) or 12 clocks after the release (0 FS), and at ff_hot and −0.8 FS in the
-supply ramp (signoff/pending gives each row's reason). Diagnostic runs, which never stand for a row, complete with gate tunnelling off
-and 1 fF from every node to ground: with the slip guard connected and the bias settled before
-the release, the dc error at tt was 0.000, 0.003 and 0.000 FS at −0.8, 0 and +0.8 FS, no clock
-was forced, and the supply power was 31.1 µW, in 4514 to 4730 CPU s a run (`make diag
-RUNS="dc_n08 dc_0 dc_p08" CSHUNT=1e-15` on commit e88e591, design note, whole-loop
-diagnostics).
+The VCO integrator core (both rings and the transconductor with its replica) is drawn by
+layout/vcoint.py and passes the kit's DRC deck and LVS in `signoff run signoff/vcoint.toml`
+(28,372 µm², doc/vcoint_layout.png). Every bench that instantiates the core runs on its
+extracted netlist (capacitance only), and the other blocks run on their schematics. The figures
+below come from the clean-clone `.ci/run` of commit a7e51cc, except the dac and replica rows at
+ss_cold, whose operating point failed there and which were rerun with corner-aware nodesets
+(`signoff sim` of each bench). Corners are described in doc/corners.rst, with each block's
+figures at the crossed corners.
+
+The whole-loop rows have no figure inside CI, where each whole-loop run gets 0.1 minute of the
+200-minute CPU budget against the 90 to 160 CPU minutes of a complete dc run. Run inside
+signoff on the extracted core with the kit as installed and a 150-minute time-out (`make
+whole`), the step deck at tt completed with a PVG swing of 16.7 mV (limit 30 mV, 3637 CPU s).
+The other runs stopped with 'timestep too small': at tt the dc decks at the release edge or up
+to 68 clocks after it, at ss_cold in the supply ramp or with the reset held, and at ff_hot with
+the reset held or at the release edge (signoff/pending gives each row's stop). Diagnostic runs,
+which never stand for a row, complete with gate tunnelling off and 1 fF from every node to
+ground on the schematic core: the dc errors at −0.8, 0 and +0.8 FS were 0.000, 0.003 and
+0.000 FS at tt, 0.006, 0.000 and 0.006 FS at ss_cold and 0.000 at ff_hot, and the supply power
+31.1, 23.5 and 43.5 µW (`make diag RUNS="dc_n08 dc_0 dc_p08" CSHUNT=1e-15` on commits e88e591
+and 293ebcf, design note, whole-loop diagnostics).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Input-referred noise, 1 Hz to 5 kHz (estimate from .noise) | ≤ 16 µVrms | 13.0 | 13.4 | not required | noise |
-| Bias start-up, settling of I_ref, ibias and vbn, worse of a 1 µs and a 100 µs supply ramp | ≤ 10 µs | 5.33 | 6.47 | 4.84 | startup |
+| Bias start-up, settling of I_ref, ibias and vbn, worse of a 1 µs and a 100 µs supply ramp | ≤ 10 µs | 5.35 | 6.49 | 4.84 | startup |
 | Bias loop phase margin | ≥ 60° | 77.2 | 75.6 | 78.9 | bias_loop |
-| Transconductor replica loop phase margin | ≥ 60° | 76.5 | 76.3 | 76.8 | replica |
-| Ring f0, with ibias from the bias block | | 3.05 MHz | 2.74 MHz | 3.33 MHz | ring |
-| Distance of f0 from k·fs/8 | ≥ 50 kHz | 151 | 141 | 127 | ring |
-| K_s at the input common mode of 0.58, 0.60, 0.62 V | 15 to 35 MHz/V | 24.5, 24.5, 24.3 | 25.5, 25.8, 26.8 | 23.2, 23.0, 22.5 | ring |
+| Transconductor replica loop phase margin | ≥ 60° | 76.7 | 76.6 | 77.0 | replica |
+| Ring f0, extracted core | | 3.035 MHz | 2.682 MHz | 3.368 MHz | vcoint |
+| Distance of f0 from k·fs/8 | ≥ 50 kHz | 154.7 | 122.0 | 151.8 | ring, vcoint |
+| K_s at the input common mode of 0.58, 0.60, 0.62 V | 15 to 35 MHz/V | 25.2, 25.3, 25.1 | 25.6, 26.1, 26.2 | 24.3, 24.2, 23.7 | ring |
 | DAC full-scale balance, source to sink, of the mean unit current | ±0.5 % | +0.13 % | +0.01 % | −0.05 % | dac |
-| DAC switch charge per transition, off and on | ±0.13 fC | −0.014, −0.004 | −0.029, +0.015 | −0.002, −0.017 | dac |
+| DAC switch charge per transition, off and on, units driven by their XOR cells | ±0.13 fC | −0.025, +0.002 | −0.018, +0.013 | −0.016, −0.003 | dac |
+| Summed on and off switch charge (stretch, aim 0.05 % of I_u·Ts) | ±0.0065 fC | −0.023 | −0.012 | −0.019 | dac |
+| Untrimmed input offset sigma, 20 mismatch samples (stretch) | ≤ 1 mV | 0.64 | | | offset |
 | Quantizer clocks with a wrong code, stand-in phases | 0 | 0 | 0 | 0 | quant |
 | Clocks where the slip guard's own outputs force wrongly, stand-in phases | 0 | 0 | 0 | 0 | quant |
 | Forced clocks at a guard re-arm in lock, D = 1, 8, 15 | 0 | 0 | 0 | 0 | rearm |
 | Release to the nearest detector edge at a re-arm | ≥ 10 ns | 36.8 | 37.1 | 37.2 | rearm |
-| Wrong codes and forced clocks on the real rings, leads of 1.5, 8, 14.5 stages | 0 | 0, 0, 0 | stopped, stopped, 0 | 0, 0, 0 | qring |
+| Wrong codes and forced clocks on the real rings, leads of 1.5, 8, 14.5 stages | 0 | QRING_TT | QRING_SS | QRING_FF | qring |
 | Mean DC code error at −0.8, 0, +0.8 FS | ≤ 0.01 FS | pending | pending | pending | dc |
-| PVG swing for a full-scale step | ≤ 30 mV | pending | pending | pending | step |
+| PVG swing for a full-scale step | ≤ 30 mV | 16.7 outside CI | pending | pending | step |
 | Ramp INL of 32-clock means | ≤ 0.02 FS | pending | | | ramp |
 | Supply power | ≤ 200 µW | pending | pending | pending | dc |
 | SNDR, SFDR, DR, model agreement | | model not built | | | |
