@@ -65,19 +65,18 @@ and 293ebcf, design note, whole-loop diagnostics).
 | Clocks where the slip guard's own outputs force wrongly, stand-in phases | 0 | 0 | 0 | 0 | quant |
 | Forced clocks at a guard re-arm in lock, D = 1, 8, 15 | 0 | 0 | 0 | 0 | rearm |
 | Release to the nearest detector edge at a re-arm | ≥ 10 ns | 36.8 | 37.1 | 37.2 | rearm |
-| Wrong codes and forced clocks on the real rings, leads of 1.5, 8, 14.5 stages | 0 | QRING_TT | QRING_SS | QRING_FF | qring |
+| Wrong codes and forced clocks on the real rings, leads of 1.5, 8, 14.5 stages | 0 | 0, 0, 0 | 0, 0, stopped | 0, 0, 0 | qring |
 | Mean DC code error at −0.8, 0, +0.8 FS | ≤ 0.01 FS | pending | pending | pending | dc |
 | PVG swing for a full-scale step | ≤ 30 mV | 16.7 outside CI | pending | pending | step |
 | Ramp INL of 32-clock means | ≤ 0.02 FS | pending | | | ramp |
 | Supply power | ≤ 200 µW | pending | pending | pending | dc |
 | SNDR, SFDR, DR, model agreement | | model not built | | | |
 
-The qring bench drives the quantizer from vcoint and the bias block, open loop, with the
-guard's forces connected and the whole-loop tolerances. At ss_cold ngspice stopped it with
-'timestep too small' at leads of 1.5 and 8 stages, 3.75 and 0.50 µs after the release, so
-those two cases have no figure and stand pending. The same two runs with gate tunnelling off,
-as diagnostics, ran through with no wrong code and no forced clock (`make diag RUNS="qring_1.5
-qring_8" CORNER=ss_cold`). The quantizer and re-arm benches drive
+The qring bench drives the quantizer from the extracted vcoint and the bias block, open loop,
+with the guard's forces connected and the whole-loop tolerances. In the clean-clone CI run of
+commit 25a9868 ngspice stopped it at ss_cold with a lead of 14.5 stages ('timestep too small'
+1.31 µs after the release), so that case has no figure and stands pending; every other case
+had no wrong code and no forced clock. The quantizer and re-arm benches drive
 stand-in phases with 6 to 8 ns edges. In the whole loop the guard needs tighter simulator
 tolerances than ngspice's defaults, which the whole-loop decks and the qring bench set: at the
 defaults its latches flipped within single time steps and it forced in lock (Design failures,
@@ -113,10 +112,10 @@ While designing, one bench at one corner:
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
 All of `make test` must fit 200 CPU minutes, so that CI finishes within its 120 minutes on two
-cores. The nine qring runs take about 124 of them, the quantizer and re-arm benches 30, the
-other block benches and the Python tests about 17, and each of the 13 whole-loop runs gets one
-minute. `.ci/run` prints its wall and CPU time at the end: 180 CPU minutes and 29 minutes of
-wall time for a clean clone of commit ccce8e5 on eight cores. `make test` also runs
+cores. `.ci/run` prints its wall and CPU time at the end: 201.8 CPU minutes and 32 minutes of
+wall time for a clean clone of commit 25a9868 on eight cores, 1.8 minutes over that budget, so
+CI does not yet fit two cores with margin. The nine qring runs on the extracted core take about
+150 of them. `make test` also runs
 the SAFF divergence reproducer twelve times (tests/test_divergence.py) and fails the day that
 ngspice no longer stops in all of them, because the whole-loop rows stand pending on that
 fault.
