@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # signoff runs the benches' post scripts as python3, which must be the environment's
 SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
-.PHONY: all deps layout plots run test pytest signoff loop repro diag full whole overload beat crossed clean
+.PHONY: all deps layout plots run test pytest signoff loop repro diag full whole overload beat crossed flow clean
 
 all: run
 
@@ -29,9 +29,18 @@ build/layout/vcoint.gds: layout/vcoint.py
 
 layout: build/layout/vcoint.gds
 
-# The committed layout picture is made from the GDS by layout/plot.py.
-plots: layout
+# The committed layout picture is made from the GDS by layout/plot.py. The PVG plot is drawn from
+# the trace of a complete step run of make whole at tt (STEP_TRACE), with matplotlib from PyPI.
+STEP_TRACE ?= build/whole/step_tt/spec/stepfull/tt/trace.txt
+plots: layout deps
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) layout/plot.py build/layout/vcoint.gds doc/vcoint_layout.png
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m golvec.plots step $(STEP_TRACE) doc/step_pvg.png
+
+# DECIMATOR FLOW
+# The stock OpenROAD flow for ihp-sg13g2, with its work folders under build/flow.
+flow:
+	flow/run.sh
 
 # MAIN JOB
 run: deps layout

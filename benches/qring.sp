@@ -33,7 +33,7 @@ rrst rst_source rst_n 1k
 * PVG DRIVE
 * 12 kohm is close to the source impedance of the PVG itself. One clock of differential drive,
 * a quarter clock after the release, moves ring P from its lead of 8 stages to lead stages, with
-* K_s taken as 24.5 MHz/V (ring bench, tt). The drive then stays at zero for the 16 clocks that
+* K_s taken as 24.5 MHz/V (ring bench, tt). The drive then stays at zero for the 8 clocks that
 * are judged, and the rings hold their phase difference because nothing closes the loop.
 .param ks = 24.5e6
 .param vmove = {(lead - 8)/32/(ks*tclk)}
@@ -170,7 +170,7 @@ cwphnb14 phnb14 0 2f $ estimate: route from the core to the quantizer
 cwphnb15 phnb15 0 2f $ estimate: route from the core to the quantizer
 
 .csparam tclk = {tclk}
-.csparam tstop = {(hold + 19.1)*tclk}
+.csparam tstop = {(hold + 11.1)*tclk}
 
 .control
 save php0 php1 php2 php3 php4 php5 php6 php7 php8 php9 php10 php11 php12 php13 php14 php15 phpb0 phpb1 phpb2 phpb3 phpb4 phpb5 phpb6 phpb7 phpb8 phpb9 phpb10 phpb11 phpb12 phpb13 phpb14 phpb15 phn0 phn1 phn2 phn3 phn4 phn5 phn6 phn7 phn8 phn9 phn10 phn11 phn12 phn13 phn14 phn15 phnb0 phnb1 phnb2 phnb3 phnb4 phnb5 phnb6 phnb7 phnb8 phnb9 phnb10 phnb11 phnb12 phnb13 phnb14 phnb15
@@ -189,15 +189,17 @@ let forced = (v(xq.force_low) gt half) + (v(xq.force_high_n) lt half)
 * CLOCKS AFTER THE RELEASE
 * Every clock from the release on is judged, the move included. A code counts as wrong only
 * when it is more than one step from the ideal count, because a sample near a stage crossing
-* may fall either side. lead_stages is the mean ideal count over the 16 held clocks after the
-* move.
+* may fall either side. lead_stages is the mean ideal count over the 8 held clocks after the
+* move. Each running clock costs about 50 CPU s on the extracted core, so only 8 clocks are held.
+* The sampling instant steps by frac(f0/fs) of a turn a clock, so the run of ones rotates through
+* 0.38 turn at ss_cold, 1.5 turns at tt and 2.5 turns at ff_hot in those clocks.
 meas tran release when v(rst)=half fall=1
 let code_errors = 0
 let forced_clocks = 0
 let clocks = 0
 let held_sum = 0
 let n = 0
-while n < 18
+while n < 10
   let from = release - 5n + n*tclk
   meas tran sample when v(xq.clk_i)=half rise=1 from=$&from
   let settled = sample + tclk/2
@@ -217,10 +219,10 @@ end
 
 * RING FREQUENCY AND SUPPLY CURRENT IN THE HELD WINDOW
 let dp = v(php8) - v(phpb8)
-let late = release + 9*tclk
 let window = release + 2*tclk
-meas tran first_edge when dp=0 rise=1 from=$&late
-meas tran last_edge when dp=0 rise=8 from=$&late
+let late = release + 9*tclk
+meas tran first_edge when dp=0 rise=1 from=$&window
+meas tran last_edge when dp=0 rise=8 from=$&window
 let f0_mhz = 7/(last_edge - first_edge)/1e6
 
 meas tran supply avg i(vdd) from=$&window to=$&late
@@ -233,7 +235,7 @@ if finished > tstop - 2n
   echo "code_errors = $&code_errors"
   echo "forced_clocks = $&forced_clocks"
   echo "clocks = $&clocks"
-  let lead_stages = held_sum/16
+  let lead_stages = held_sum/8
   echo "lead_stages = $&lead_stages"
   echo "f0_mhz = $&f0_mhz"
   echo "idd_ua = $&idd_ua"

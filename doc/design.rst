@@ -160,10 +160,15 @@ ss_cold and ff_hot, and the ``rearm`` bench no forced clock at leads of 1, 8 and
 each bench). Both benches drive stand-in phases, so the ``qring`` bench drives the quantizer
 from vcoint and the bias block, open loop, at the whole-loop tolerances. One clock of PVG
 difference a quarter clock after the release moves the lead from 8 stages to 1.5 or 14.5, and
-the next 16 clocks are judged against the code read from the ring waveforms at each sampling
-instant. It gave no wrong code and no forced clock at every lead at tt and ff_hot and at 14.5
-stages at ss_cold. At ss_cold ngspice stopped the runs at 1.5 and 8 stages, and the same runs
-with gate tunnelling off gave no wrong code and no forced clock. In the whole loop at ngspice's default tolerances the guard's latches flipped
+the clocks from the release on are judged against the code read from the ring waveforms at
+each sampling instant. On the extracted core, in the clean-clone CI run of commit 25a9868 with
+16 held clocks after the move, it gave no wrong code and no forced clock at every corner and
+lead except ss_cold at 14.5 stages, where ngspice stopped 1.31 µs after the release. A running
+clock costs about 50 CPU s there, so the bench now holds 8 clocks after the move, in which the
+sampled position steps through 0.38 turn of the rings at ss_cold and 2.5 turns at ff_hot. The
+case at 14.5 stages at tt then took 380 CPU s in place of 1009 and again gave no wrong code and
+no forced clock (``signoff sim signoff/golvec.toml qring --corner tt --at lead=14.5``). In the
+whole loop at ngspice's default tolerances the guard's latches flipped
 within single time steps with no input near a threshold, and it forced in lock; the whole-loop
 decks therefore set reltol = 1e-4 and vntol = 1e-5 (see the design failures), with which it
 stays silent in lock.

@@ -1,0 +1,14 @@
+current_design decim
+
+set clock_period 390.625
+set io_fraction 0.2
+
+create_clock -name clk -period $clock_period [get_ports clk]
+set_clock_uncertainty -setup 1.0 [get_clocks clk]
+
+set_input_delay [expr {$clock_period * $io_fraction}] -clock clk [all_inputs -no_clocks]
+set_output_delay [expr {$clock_period * $io_fraction}] -clock clk [all_outputs]
+set_load 0.01 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
