@@ -540,3 +540,28 @@ Drawn core, mismatch and crossed corners
   operating point at ss_cold once the core was extracted, the dac bench with a fixed vbp guess
   of 0.6 V and the replica bench with none. Guesses that follow the supply (vbp at vdd − 0.62 V,
   vbpc at vdd − 0.72 V) cure both, with the figures at tt and ff_hot unchanged.
+
+Decimator, model and characterization
+-------------------------------------
+
+* **Decimator bench stopped by Verilator.** The module had no timescale while the bench had one
+  (TIMESCALEMOD), so the build failed. The bench is now built with ``--timescale 1ns/1ps``, and
+  the 8192-clock bench gives no failure (``python3 -m golvec.decim bench``).
+* **Planted comb fault read as a crash.** With the second comb subtracting the wrong delay, one
+  delay register is unused, and ``-Wall`` made that warning fatal, so the fault run failed to
+  build in place of failing the bench. The bench build now passes ``-Wno-fatal`` and the lint is
+  a separate step. The fault is then caught with 18,541 mismatches.
+* **Hold repair gave up in the flow.** Clock-tree synthesis stopped with RSZ-0060 after 325 hold
+  buffers at −0.82 ns on every path, because the 1 ns clock uncertainty applied to hold as well.
+  The uncertainty is now set for setup only, and the flow routes with no detailed-routing
+  violation (``flow/run.sh``, 275 CPU s). The flow bench still reads OpenSTA's worst slack in
+  the wrong unit and prints 0.0000 ns, so the flow rows stay open.
+* **Spectrum fill where lobes overlap.** Left-out dc bins were refilled twice where the tone's
+  and dc's lobes overlap, so a 60.0 dB test signal read 60.20 dB. Each bin is now filled once,
+  and the test reads 60.0 within 0.05 dB.
+* **Characterization impedances with the wrong sign.** R_zf and C_f read −24.0 kΩ and −120 pF
+  from the test source's current direction. The admittance is now taken as 1/i(vtn), giving
+  +24.0 kΩ and +120 pF at tt.
+* **Ring frequency window too short.** The characterization's staircase left only 45 ns of
+  counting window at its first level, and the frequency read raised. The first level now starts
+  at 1.3 µs. The ring deck has not been rerun since, so the tables are still open.

@@ -6,7 +6,7 @@ whose loop filter is a passive integrator at a pseudo virtual ground followed by
 integrator. Loop gain holds the oscillators' input near the pseudo virtual ground, so the
 oscillators see only the loop residue and not the whole input. The channel converts a
 400 mVpp differential input at a 2.56 MHz clock into a 16-bit thermometer code; a sinc3
-decimator by 64 (later work) delivers 40 kS/s.
+decimator by 64 (rtl/decim.sv) delivers 40 kS/s.
 
 ```
 vinp ──R_in──┬── pvgp ──► gm ──► ring P ──16 phase pairs──┐
@@ -70,7 +70,20 @@ and 293ebcf, design note, whole-loop diagnostics).
 | PVG swing for a full-scale step | ≤ 30 mV | 16.7 outside CI | pending | pending | step |
 | Ramp INL of 32-clock means | ≤ 0.02 FS | pending | | | ramp |
 | Supply power | ≤ 200 µW | pending | pending | pending | dc |
-| SNDR, SFDR, DR, model agreement | | model not built | | | |
+| Decimator mismatches against its bit-exact reference, 8192 model-loop clocks | 0 | 0 | | | decim |
+| Unknown output bits after reset, Icarus | 0 | 0 | | | decim |
+| SNDR, SFDR, DR, model agreement | | no figure: the model bench is not in the configuration yet | | | |
+| Decimator slack and routing | | no figure: the flow bench is not in the configuration yet | | | |
+
+The decimator (rtl/decim.sv) counts the ones of d[15:0] and runs three 23-bit integrators
+and three combs, with a one-clock valid pulse every 64 clocks. Its `decim` bench drives it
+from the Python sampled loop (a tone, ±1.5 FS overloads and a full-scale step) under Verilator
+against the bit-exact reference in golvec/decim.py, and resets it in Icarus. The
+stock OpenROAD flow (`make flow`) routes it with no detailed-routing violation in 275 CPU s,
+but the flow bench does not yet read the slack correctly. The real-number model
+(model/golvec.sv, built by golvec/model.py) agrees with the Python sampled loop clock for clock
+with ideal parameters (tests/test_model.py). The block characterization that feeds it at each
+corner (golvec/characterize.py) has not yet completed a run, so the model rows have no figure.
 
 The qring bench drives the quantizer from the extracted vcoint and the bias block, open loop,
 with the guard's forces connected and the whole-loop tolerances. In the clean-clone CI run of
@@ -112,10 +125,9 @@ While designing, one bench at one corner:
     signoff sim signoff/golvec.toml dc --corner tt --at vin_fs=0.8
 
 All of `make test` must fit 200 CPU minutes, so that CI finishes within its 120 minutes on two
-cores. `.ci/run` prints its wall and CPU time at the end: 201.8 CPU minutes and 32 minutes of
-wall time for a clean clone of commit 25a9868 on eight cores, 1.8 minutes over that budget, so
-CI does not yet fit two cores with margin. The nine qring runs on the extracted core take about
-150 of them. `make test` also runs
+cores. `.ci/run` prints its wall and CPU time at the end: 140.9 CPU minutes and 25 minutes of
+wall time for a clean clone of commit ec8e73a on eight cores, after the qring bench was cut to
+8 held clocks after the move (380 to 556 CPU s a run in place of about 1000). `make test` also runs
 the SAFF divergence reproducer twelve times (tests/test_divergence.py) and fails the day that
 ngspice no longer stops in all of them, because the whole-loop rows stand pending on that
 fault.
