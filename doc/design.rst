@@ -19,7 +19,11 @@ Loop
 ----
 
 Full scale is ±200 mV differential and maps to D = 8 ± 5, so y = (D − 8)/5 in FS. With
-R_bias = 2 R_in, I_u = vref/(32 R_in) and FS = 0.625 vref, and the clock period cancels.
+R_bias = 2 R_in, I_u = vref/(32 R_in) and FS = 0.625 vref, and the clock period cancels. The
+input impedance is R_in, 300 kΩ per side into the PVG, which the loop holds at the input common
+mode, so a source resistance R_src per side lowers the gain by R_src/(R_in + R_src). The
+DC-code, step and power figures are for a source of 100 Ω per side, as the dc, step and ramp
+decks drive it.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +51,9 @@ R_bias = 2 R_in, I_u = vref/(32 R_in) and FS = 0.625 vref, and the clock period 
    * - f0
      - 3.05 MHz (``ring`` bench, tt)
      - 3 MHz
-     - frac(f0/fs) = 0.19, at least 134 kHz from a multiple of fs/8 at every corner
+     - frac(f0/fs) = 0.19, clear of the 50 kHz stall margin at tt, ss_cold and ff_hot, but
+       within 5.3 and 19.3 kHz of a stall with ss MOS at 1.32 V and 70 °C and with ff MOS at
+       1.08 V and 70 °C (Golvec corners, Crossed corners)
    * - I_u
      - 33.3 nA (``dac`` bench, tt)
      - 33 nA

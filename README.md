@@ -48,6 +48,11 @@ ground on the schematic core: the dc errors at −0.8, 0 and +0.8 FS were 0.000,
 31.1, 23.5 and 43.5 µW (`make diag RUNS="dc_n08 dc_0 dc_p08" CSHUNT=1e-15` on commits e88e591
 and 293ebcf, design note, whole-loop diagnostics).
 
+Each input's impedance is R_in, 300 kΩ rppd per side, into the pseudo virtual ground, which the
+loop holds at the input common mode, so a source resistance R_src per side lowers the gain by
+R_src/(R_in + R_src). The DC-code, step, ramp and power figures are for a source of 100 Ω per
+side, as the dc, step and ramp decks drive it; the noise bench drives the same.
+
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Input-referred noise, 1 Hz to 5 kHz (estimate from .noise) | ≤ 16 µVrms | 13.0 | 13.4 | not required | noise |
