@@ -22,8 +22,8 @@ Full scale is ±200 mV differential and maps to D = 8 ± 5, so y = (D − 8)/5 i
 R_bias = 2 R_in, I_u = vref/(32 R_in) and FS = 0.625 vref, and the clock period cancels. The
 input impedance is R_in, 300 kΩ per side into the PVG, which the loop holds at the input common
 mode, so a source resistance R_src per side lowers the gain by R_src/(R_in + R_src). The
-DC-code, step and power figures are for a source of 100 Ω per side, as the dc, step and ramp
-decks drive it.
+DC-code, step, ramp and power figures are for a source of 100 Ω per side, as the dc, step and
+ramp decks drive it.
 
 .. list-table::
    :header-rows: 1
@@ -104,9 +104,10 @@ The halves run at 0.998 to 1.003 times the replica current over the corners, and
 loop has 76.3° to 76.8° of phase margin at 1.1 to 1.3 MHz (``replica`` bench). Each half
 carries the replica current only while its PVG equals vcm, so the ``ring`` bench also moves the
 input common mode by ±20 mV against vcm. K_s stays within 22.5 to 26.8 MHz/V there, while f0
-moves by about 24 MHz/V of common mode, from 2.56 to 3.53 MHz at tt. Note that the 75 to
-100 kHz by which f0 clears the 50 kHz stall margin is used up by 3 to 4 mV of offset between
-the PVG common mode and vcm, so the electrode common mode must be held that close to vcm.
+moves by about 24 MHz/V of common mode, from 2.56 to 3.53 MHz at tt. Note that the 72 to
+105 kHz by which f0 clears the 50 kHz stall margin at the sign-off corners (122.0 to 154.7 kHz
+from a stall, README, Results) is used up by 3.0 to 4.4 mV of offset between the PVG common
+mode and vcm, so the electrode common mode must be held that close to vcm.
 
 Bias
 ----
